@@ -24,6 +24,7 @@ rsrcn srcn vinn 100
 * 20 MHz clock with 1 ns edges through 50 ohm
 vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n 24n 50n)
 rclk clksrc clk 50
+vcompen comp_en 0 pwl(0 0 {t_ramp} {dvdd})
 
 * reset and calibration enable
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {dvdd})
@@ -89,7 +90,7 @@ xlogic dvdd 0 clk rst_n dcoc_valid comp
 + cahpga_logic_wrap
 
 * analog core
-xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp
+xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6

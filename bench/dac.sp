@@ -17,6 +17,7 @@ rsrcn srcn vinn 100
 * comparator clock held low
 vclk clksrc 0 dc 0
 rclk clksrc clk 50
+vcompen comp_en 0 dc 0
 
 * DAC lines from a swept index: index 2k-1 gives code 8k-1, index 2k gives 8k, 255 gives 1023.
 * A DC sweep starts each point from the last solution, which a fresh op per code does not.
@@ -61,7 +62,7 @@ vf2 f2 0 dc 0
 vf4 f4 0 dc 0
 vf6 f6 0 dc 0
 
-xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp
+xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6

@@ -18,6 +18,7 @@ rsrcn srcn vinn 100
 * comparator clock held low, so the latch stays in reset
 vclk clksrc 0 dc 0
 rclk clksrc clk 50
+vcompen comp_en 0 dc 0
 
 * DAC lines from the code
 vt0 t0 0 {dvdd*min(1, max(0, floor(code/64) - 0))}
@@ -57,7 +58,7 @@ vf2 f2 0 {dvdd*max(0, 1 - abs(fine - 1))}
 vf4 f4 0 {dvdd*max(0, 1 - abs(fine - 2))}
 vf6 f6 0 {dvdd*max(0, 1 - abs(fine - 3))}
 
-xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp
+xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6

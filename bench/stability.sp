@@ -48,7 +48,7 @@ vcmf cmcloadf cmcdrivef dc 0 ac 0
 icmf 0 cmcloadf dc 0 ac 0
 
 * comparator and ADC input load
-xcomp avdd 0 voutp voutn clk comp vbn vbp comparator
+xcomp avdd 0 voutp voutn clk lo comp vbn vbp comparator
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 

@@ -15,11 +15,12 @@ rsrcn srcn vinn 100
 * comparator clock held low
 vclk clksrc 0 dc 0
 rclk clksrc clk 50
+vcompen comp_en 0 dc 0
 
 * DAC at midscale (T0 to T7), taps at 0 dB, all following the logic supply
 vhigh hi 0 pwl(0 0 {t_ramp} {dvdd})
 vlow lo 0 dc 0
-xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp
+xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
 + hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo
 + hi lo lo lo lo hi lo lo lo

@@ -12,7 +12,7 @@ xp y a DVDD DVDD sg13_lv_pmos w=1u l=0.13u             $ logic size
 xn y a DVSS DVSS sg13_lv_nmos w=0.5u l=0.13u           $ logic size
 .ends comparator_inv
 
-.subckt comparator AVDD AVSS INP INN CLK OUT VBN VBP
+.subckt comparator AVDD AVSS INP INN CLK EN OUT VBN VBP
 
 * preamp, NMOS pair
 xtn tailn VBN AVSS AVSS sg13_lv_nmos w=8u l=1u ng=2    $ two VBN fingers, 20 uA

@@ -1,7 +1,7 @@
 * cahpga analog core: bias, coarse and fine stages, offset DAC and comparator
 * The logic connects at the line pins (T, M, B to the DAC, C and F to the stage taps).
 
-.subckt pga_core AVDD AVSS DVDD DVSS VINP VINN VOUTP VOUTN IREF CLK COMP
+.subckt pga_core AVDD AVSS DVDD DVSS VINP VINN VOUTP VOUTN IREF CLK COMP COMP_EN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + M0 M1 M2 M3 M4 M5 M6
 + B0 B1 B2
@@ -27,6 +27,6 @@ xdac AVDD AVSS DVDD DVSS
 + IDACP IDACN IBDAC offset_dac
 
 * comparator at the chain output
-xcomp AVDD AVSS VOUTP VOUTN CLK COMP VBN VBP comparator
+xcomp AVDD AVSS VOUTP VOUTN CLK COMP_EN COMP VBN VBP comparator
 
 .ends pga_core
