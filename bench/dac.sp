@@ -19,37 +19,41 @@ vclk clksrc 0 dc 0
 rclk clksrc clk 50
 vcompen comp_en 0 dc 0
 
-* DAC lines from a swept index: index 2k-1 gives code 8k-1, index 2k gives 8k, 255 gives 1023.
-* A DC sweep starts each point from the last solution, which a fresh op per code does not.
-.func dcode(x) {8*floor((floor(x+0.5)+1)/2) - (floor(x+0.5) - 2*floor(floor(x+0.5)/2))}
-.func dmsb(x) {floor(dcode(x)/64)}
-.func dmid(x) {floor(dcode(x)/8) - 8*floor(dcode(x)/64)}
-vindex index 0 dc 128
-bt0 t0 0 v = dvdd*(dmsb(v(index)) > 0 ? 1 : 0)
-bt1 t1 0 v = dvdd*(dmsb(v(index)) > 1 ? 1 : 0)
-bt2 t2 0 v = dvdd*(dmsb(v(index)) > 2 ? 1 : 0)
-bt3 t3 0 v = dvdd*(dmsb(v(index)) > 3 ? 1 : 0)
-bt4 t4 0 v = dvdd*(dmsb(v(index)) > 4 ? 1 : 0)
-bt5 t5 0 v = dvdd*(dmsb(v(index)) > 5 ? 1 : 0)
-bt6 t6 0 v = dvdd*(dmsb(v(index)) > 6 ? 1 : 0)
-bt7 t7 0 v = dvdd*(dmsb(v(index)) > 7 ? 1 : 0)
-bt8 t8 0 v = dvdd*(dmsb(v(index)) > 8 ? 1 : 0)
-bt9 t9 0 v = dvdd*(dmsb(v(index)) > 9 ? 1 : 0)
-bt10 t10 0 v = dvdd*(dmsb(v(index)) > 10 ? 1 : 0)
-bt11 t11 0 v = dvdd*(dmsb(v(index)) > 11 ? 1 : 0)
-bt12 t12 0 v = dvdd*(dmsb(v(index)) > 12 ? 1 : 0)
-bt13 t13 0 v = dvdd*(dmsb(v(index)) > 13 ? 1 : 0)
-bt14 t14 0 v = dvdd*(dmsb(v(index)) > 14 ? 1 : 0)
-bm0 m0 0 v = dvdd*(dmid(v(index)) > 0 ? 1 : 0)
-bm1 m1 0 v = dvdd*(dmid(v(index)) > 1 ? 1 : 0)
-bm2 m2 0 v = dvdd*(dmid(v(index)) > 2 ? 1 : 0)
-bm3 m3 0 v = dvdd*(dmid(v(index)) > 3 ? 1 : 0)
-bm4 m4 0 v = dvdd*(dmid(v(index)) > 4 ? 1 : 0)
-bm5 m5 0 v = dvdd*(dmid(v(index)) > 5 ? 1 : 0)
-bm6 m6 0 v = dvdd*(dmid(v(index)) > 6 ? 1 : 0)
-bb0 b0 0 v = dvdd*(dcode(v(index)) - 2*floor(dcode(v(index))/2))
-bb1 b1 0 v = dvdd*(floor(dcode(v(index))/2) - 2*floor(dcode(v(index))/4))
-bb2 b2 0 v = dvdd*(floor(dcode(v(index))/4) - 2*floor(dcode(v(index))/8))
+* DAC lines from a stepped index: index 2k-1 holds code 8k-1, index 2k holds 8k, 255 holds 1023.
+* A DC sweep of the code fell back to gmin stepping at about half its points, because the
+* steering inverters flip rail to rail in one Newton step. Stepping the code in a transient,
+* with each line moving over one 2 ns edge, passes every flip without that.
+.func icode(i) {4*i + 3*(i - 2*floor(i/2))}
+.func tline(c, k) {c >= 64*(k + 1) ? 1 : 0}
+.func mline(c, k) {floor(c/8) - 8*floor(c/64) > k ? 1 : 0}
+.func bline(c, k) {floor(c/pow(2, k)) - 2*floor(c/pow(2, k + 1))}
+.func blend(now, next, x) {now + (next - now)*(x - floor(x))}
+vindex index 0 dc 128 pwl(0 0 1 1)
+bt0 t0 0 v = dvdd*blend(tline(icode(floor(v(index))), 0), tline(icode(floor(v(index)) + 1), 0), v(index))
+bt1 t1 0 v = dvdd*blend(tline(icode(floor(v(index))), 1), tline(icode(floor(v(index)) + 1), 1), v(index))
+bt2 t2 0 v = dvdd*blend(tline(icode(floor(v(index))), 2), tline(icode(floor(v(index)) + 1), 2), v(index))
+bt3 t3 0 v = dvdd*blend(tline(icode(floor(v(index))), 3), tline(icode(floor(v(index)) + 1), 3), v(index))
+bt4 t4 0 v = dvdd*blend(tline(icode(floor(v(index))), 4), tline(icode(floor(v(index)) + 1), 4), v(index))
+bt5 t5 0 v = dvdd*blend(tline(icode(floor(v(index))), 5), tline(icode(floor(v(index)) + 1), 5), v(index))
+bt6 t6 0 v = dvdd*blend(tline(icode(floor(v(index))), 6), tline(icode(floor(v(index)) + 1), 6), v(index))
+bt7 t7 0 v = dvdd*blend(tline(icode(floor(v(index))), 7), tline(icode(floor(v(index)) + 1), 7), v(index))
+bt8 t8 0 v = dvdd*blend(tline(icode(floor(v(index))), 8), tline(icode(floor(v(index)) + 1), 8), v(index))
+bt9 t9 0 v = dvdd*blend(tline(icode(floor(v(index))), 9), tline(icode(floor(v(index)) + 1), 9), v(index))
+bt10 t10 0 v = dvdd*blend(tline(icode(floor(v(index))), 10), tline(icode(floor(v(index)) + 1), 10), v(index))
+bt11 t11 0 v = dvdd*blend(tline(icode(floor(v(index))), 11), tline(icode(floor(v(index)) + 1), 11), v(index))
+bt12 t12 0 v = dvdd*blend(tline(icode(floor(v(index))), 12), tline(icode(floor(v(index)) + 1), 12), v(index))
+bt13 t13 0 v = dvdd*blend(tline(icode(floor(v(index))), 13), tline(icode(floor(v(index)) + 1), 13), v(index))
+bt14 t14 0 v = dvdd*blend(tline(icode(floor(v(index))), 14), tline(icode(floor(v(index)) + 1), 14), v(index))
+bm0 m0 0 v = dvdd*blend(mline(icode(floor(v(index))), 0), mline(icode(floor(v(index)) + 1), 0), v(index))
+bm1 m1 0 v = dvdd*blend(mline(icode(floor(v(index))), 1), mline(icode(floor(v(index)) + 1), 1), v(index))
+bm2 m2 0 v = dvdd*blend(mline(icode(floor(v(index))), 2), mline(icode(floor(v(index)) + 1), 2), v(index))
+bm3 m3 0 v = dvdd*blend(mline(icode(floor(v(index))), 3), mline(icode(floor(v(index)) + 1), 3), v(index))
+bm4 m4 0 v = dvdd*blend(mline(icode(floor(v(index))), 4), mline(icode(floor(v(index)) + 1), 4), v(index))
+bm5 m5 0 v = dvdd*blend(mline(icode(floor(v(index))), 5), mline(icode(floor(v(index)) + 1), 5), v(index))
+bm6 m6 0 v = dvdd*blend(mline(icode(floor(v(index))), 6), mline(icode(floor(v(index)) + 1), 6), v(index))
+bb0 b0 0 v = dvdd*blend(bline(icode(floor(v(index))), 0), bline(icode(floor(v(index)) + 1), 0), v(index))
+bb1 b1 0 v = dvdd*blend(bline(icode(floor(v(index))), 1), bline(icode(floor(v(index)) + 1), 1), v(index))
+bb2 b2 0 v = dvdd*blend(bline(icode(floor(v(index))), 2), bline(icode(floor(v(index)) + 1), 2), v(index))
 
 * taps at 0 dB in both stages
 vc0 c0 0 dc {dvdd}
@@ -73,7 +77,7 @@ cloadp voutp 0 1p
 cloadn voutn 0 1p
 
 .control
-* chain gain at 0 dB with the DAC at midscale (index 128 is code 512)
+* chain gain at 0 dB with the DAC at midscale (index 128 holds code 512)
 alter vindex dc = 128
 dc vinp -0.002 0.002 0.004
 let vout = v(voutp) - v(voutn)
@@ -81,15 +85,32 @@ let vminus = vout[0]
 let vplus = vout[1]
 echo "dacgain 0.004 $&vplus $&vminus"
 
-* codes 0, 8k-1 and 8k for k = 1..127, and 1023
-dc vindex 0 255 1
-let vout = v(voutp) - v(voutn)
-let index = floor(v(index) + 0.5)
-let codes = 8*floor((index + 1)/2) - (index - 2*floor(index/2))
+* Each index is held for 200 ns, which settles the chain to a small part of an LSB.
+* The 10 ns step limit keeps the integration error of each held value near 0.002 LSB.
+setplot const
+let count = 256
+let hold = 200e-9
+let edge = 2e-9
+let corners = vector(4*count)
 let k = 0
-while k < length(vout)
-  let code = codes[k]
-  let out = vout[k]
+while k < count
+  let corners[4*k] = k*hold + edge
+  let corners[4*k + 1] = k
+  let corners[4*k + 2] = (k + 1)*hold
+  let corners[4*k + 3] = k
+  let k = k + 1
+end
+alter @vindex[pwl] = corners
+let stop = count*hold
+tran 10n $&stop
+
+* codes 0, 8k-1 and 8k for k = 1..127, and 1023, each read 10 ns before the end of its hold
+let vout = v(voutp) - v(voutn)
+linearize vout
+let k = 0
+while k < const.count
+  let out = vout[floor((k + 1)*const.hold/10n + 0.5) - 1]
+  let code = 4*k + 3*(k - 2*floor(k/2))
   echo "dacpoint $&code $&out"
   let k = k + 1
 end

@@ -4,10 +4,6 @@ cahpga input-referred supply rejection at 1 MHz and 38 dB, DAC trimmed to null t
 .include $ROOT/bench/fixture.spice
 
 .control
-* Direct Newton and both stepping methods fail on the whole chain, so every
-* operating point comes from a 10 us transient, which is settled by then.
-optran 0 0 0 100n 10u 0
-
 op
 let level = v(dvdd)
 set level = "$&level"
@@ -20,72 +16,64 @@ foreach offset 0 0.02 -0.02
   alter vinp dc = $&half
   alter vinn dc = $&half
 
-  * binary search of the null, then both neighbours of the best code
+  * Halve from midscale until the output leaves the rails, take one more code 8 LSB
+  * toward the null, and move to the code that the line through both points gives.
+  * The rejection hardly depends on the last code, so the null is not polished further.
   set code = 512
   set step = 256
-  set best = 512
-  set bestout = 10
-  set round = 0
-  repeat 13
-    let msb = floor($code/64)
-    let mid = floor($code/8) - 8*msb
-    let lsb = $code - 8*floor($code/8)
-    foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-      let val = $level * (msb gt $i)
-      alter vt$i dc = $&val
-    end
-    foreach i 0 1 2 3 4 5 6
-      let val = $level * (mid gt $i)
-      alter vm$i dc = $&val
-    end
-    let val = $level * (lsb - 2*floor(lsb/2))
-    alter vb0 dc = $&val
-    let val = $level * (floor(lsb/2) - 2*floor(lsb/4))
-    alter vb1 dc = $&val
-    let val = $level * floor(lsb/4)
-    alter vb2 dc = $&val
-    op
-    let vout = v(voutp) - v(voutn)
-    if abs(vout) < $bestout
-      let bestout = abs(vout)
-      set bestout = "$&bestout"
-      set best = $code
-    end
-    if $round < 10
-      if vout > 0
-        let next = $code - $step
-      else
-        let next = $code + $step
+  set phase = 0
+  set last = 0
+  set lastout = 0
+  repeat 12
+    if $phase < 3
+      let msb = floor($code/64)
+      let mid = floor($code/8) - 8*msb
+      let lsb = $code - 8*floor($code/8)
+      foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+        let val = $level * (msb gt $i)
+        alter vt$i dc = $&val
       end
-      let half = floor($step/2)
-      set step = "$&half"
-    else
-      let next = $best + 1 - 2*($round - 10)
+      foreach i 0 1 2 3 4 5 6
+        let val = $level * (mid gt $i)
+        alter vm$i dc = $&val
+      end
+      let val = $level * (lsb - 2*floor(lsb/2))
+      alter vb0 dc = $&val
+      let val = $level * (floor(lsb/2) - 2*floor(lsb/4))
+      alter vb1 dc = $&val
+      let val = $level * floor(lsb/4)
+      alter vb2 dc = $&val
+      op
+      let vout = v(voutp) - v(voutn)
+      let next = $code
+      if $phase = 2
+        set phase = 3
+      end
+      if $phase = 1
+        let slope = (vout - $lastout)/($code - $last)
+        let next = floor($code - vout/slope + 0.5)
+        set phase = 2
+      end
+      if $phase = 0
+        if abs(vout) < 0.3
+          let next = $code - 8*(2*(vout gt 0) - 1)
+          set phase = 1
+        else
+          let next = $code - $step*(2*(vout gt 0) - 1)
+          let half = floor($step/2)
+          set step = "$&half"
+        end
+      end
+      let next = max(0, min(1023, next))
+      set last = $code
+      set lastout = "$&vout"
+      set code = "$&next"
     end
-    let next = max(0, min(1023, next))
-    set code = "$&next"
-    let next = $round + 1
-    set round = "$&next"
   end
-
-  * leave the best code in place
-  let msb = floor($best/64)
-  let mid = floor($best/8) - 8*msb
-  let lsb = $best - 8*floor($best/8)
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let val = $level * (msb gt $i)
-    alter vt$i dc = $&val
+  if $phase < 3
+    echo "psrr: no trim found at $offset V"
+    quit 1
   end
-  foreach i 0 1 2 3 4 5 6
-    let val = $level * (mid gt $i)
-    alter vm$i dc = $&val
-  end
-  let val = $level * (lsb - 2*floor(lsb/2))
-  alter vb0 dc = $&val
-  let val = $level * (floor(lsb/2) - 2*floor(lsb/4))
-  alter vb1 dc = $&val
-  let val = $level * floor(lsb/4)
-  alter vb2 dc = $&val
 
   * supply to output, then input to output, both at 1 MHz
   alter @vavdd[acmag] = 1
@@ -101,7 +89,7 @@ foreach offset 0 0.02 -0.02
   alter @vinn[acmag] = 0
 
   let rejection = 20*log10(signal/$supply)
-  echo "psrr trim at $offset V: code $best, output $bestout V, gain $&signal, rejection $&rejection dB"
+  echo "psrr trim at $offset V: code $last, output $lastout V, gain $&signal, rejection $&rejection dB"
   if rejection < $worst
     set worst = "$&rejection"
   end
