@@ -7,7 +7,7 @@ module cahpga_logic (
     input  wire [28:0] line_in,
     input  wire [17:0] timing_in,
     output wire [24:0] dac_out,
-    output wire [19:0] status_out
+    output wire [20:0] status_out
 );
 
     // Input fields
@@ -27,6 +27,7 @@ module cahpga_logic (
     wire [9:0]  code;
     wire        done;
     wire        searching;
+    wire        comparator_enable;
     wire [14:0] thermometer_msb;
     wire [6:0]  thermometer_mid;
     wire [2:0]  binary_lsb;
@@ -34,20 +35,21 @@ module cahpga_logic (
     wire [3:0]  fine_tap;
 
     dcoc_controller controller (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .dcoc_valid (dcoc_valid),
-        .comp       (comp),
-        .fdt        (fdt),
-        .rdt        (rdt),
-        .rut        (rut),
-        .fut        (fut),
-        .cons       (cons),
-        .window     (window),
-        .settle     (settle),
-        .code       (code),
-        .done       (done),
-        .searching  (searching)
+        .clk               (clk),
+        .rst_n             (rst_n),
+        .dcoc_valid        (dcoc_valid),
+        .comp              (comp),
+        .fdt               (fdt),
+        .rdt               (rdt),
+        .rut               (rut),
+        .fut               (fut),
+        .cons              (cons),
+        .window            (window),
+        .settle            (settle),
+        .code              (code),
+        .done              (done),
+        .searching         (searching),
+        .comparator_enable (comparator_enable)
     );
 
     dcoc_decoder decoder (
@@ -69,5 +71,6 @@ module cahpga_logic (
     assign status_out[8:5]   = fine_tap;
     assign status_out[18:9]  = code;
     assign status_out[19]    = done;
+    assign status_out[20]    = comparator_enable;
 
 endmodule

@@ -1,9 +1,8 @@
 // DC offset calibration controller. After every code change we wait SETTLE clocks, count
-// COMP ones over WINDOW decisions and compare ones*32 with each threshold times WINDOW.
-// The hold band RDT <= MSR <= RUT is closed, the regular bands FDT <= MSR < RDT (up) and
-// RUT < MSR <= FUT (down) include the fast thresholds, and only MSR < FDT or MSR > FUT takes
-// the fast branch. With FDT == FUT every DCOC_VALID rise starts a binary search from 512 with
-// a step of 256, and a window at exactly that threshold keeps the code but still halves the step.
+// COMP ones over a window and compare ones*32 with each threshold times the window length.
+// With FDT == FUT every DCOC_VALID rise saves the code, loads 512 and runs a binary search
+// from a step of 256, with the last three windows four times WINDOW long. A fall before
+// DCOC_DONE ends the search and puts the saved code back; otherwise a fall only holds.
 `timescale 1ns/1ps
 
 module dcoc_controller (
@@ -20,12 +19,14 @@ module dcoc_controller (
     input  logic [5:0] settle,
     output logic [9:0] code,
     output logic       done,
-    output logic       searching
+    output logic       searching,
+    output logic       comparator_enable
 );
 
-    localparam logic [9:0]  MIDSCALE       = 10'd512;
-    localparam logic [8:0]  FIRST_STEP     = 9'd256;
-    localparam logic [6:0]  MAX_FAST_STEP  = 7'd64;
+    localparam logic [9:0] MIDSCALE      = 10'd512;
+    localparam logic [8:0] FIRST_STEP    = 9'd256;
+    localparam logic [8:0] LONG_STEP     = 9'd4;
+    localparam logic [6:0] MAX_FAST_STEP = 7'd64;
 
     typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, HOLDING} phase_t;
     typedef enum logic [1:0] {NO_SIDE, SIDE_UP, SIDE_DOWN} side_t;
@@ -34,38 +35,33 @@ module dcoc_controller (
     side_t      fast_side;
     logic       valid_last;
     logic [5:0] settle_count;
-    logic [7:0] decision_count;
-    logic [7:0] ones;
+    logic [9:0] decision_count;
+    logic [9:0] ones;
     logic [8:0] search_step;
     logic [6:0] fast_step;
+    logic [9:0] saved_code;
 
     // Window arithmetic
-    logic [7:0]  window_length;
-    logic [7:0]  ones_total;
-    logic [12:0] ones_scaled;
-    logic [12:0] fdt_scaled, rdt_scaled, rut_scaled, fut_scaled;
+    logic [9:0]  window_base;
+    logic [9:0]  window_length;
+    logic [9:0]  ones_total;
+    logic [14:0] ones_scaled;
+    logic [14:0] fdt_scaled, rdt_scaled, rut_scaled, fut_scaled;
     logic        window_end;
     logic        valid_rise;
     logic        fast_mode;
-    phase_t      first_phase;
 
-    assign window_length = (window == 8'd0) ? 8'd1 : window;
-    assign ones_total    = ones + {7'd0, comp};
+    assign window_base   = (window == 8'd0) ? 10'd1 : {2'd0, window};
+    assign window_length = (searching && search_step <= LONG_STEP) ? window_base << 2 : window_base;
+    assign ones_total    = ones + {9'd0, comp};
     assign ones_scaled   = {ones_total, 5'd0};
     assign fdt_scaled    = fdt * window_length;
     assign rdt_scaled    = rdt * window_length;
     assign rut_scaled    = rut * window_length;
     assign fut_scaled    = fut * window_length;
-    assign window_end    = (phase == COUNTING) && (decision_count + 8'd1 >= window_length);
+    assign window_end    = (phase == COUNTING) && (decision_count + 10'd1 >= window_length);
     assign valid_rise    = dcoc_valid && !valid_last;
     assign fast_mode     = (fdt == fut);
-
-    always_comb begin
-        if (settle == 6'd0)
-            first_phase = COUNTING;
-        else
-            first_phase = SETTLING;
-    end
 
     // Branch selection
     logic go_fast_up, go_fast_down, go_regular_up, go_regular_down;
@@ -120,26 +116,34 @@ module dcoc_controller (
     // Sequencer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase          <= IDLE;
-            fast_side      <= NO_SIDE;
-            valid_last     <= 1'b0;
-            settle_count   <= '0;
-            decision_count <= '0;
-            ones           <= '0;
-            search_step    <= '0;
-            fast_step      <= '0;
-            code           <= MIDSCALE;
-            done           <= 1'b0;
-            searching      <= 1'b0;
+            phase             <= IDLE;
+            fast_side         <= NO_SIDE;
+            valid_last        <= 1'b0;
+            settle_count      <= '0;
+            decision_count    <= '0;
+            ones              <= '0;
+            search_step       <= '0;
+            fast_step         <= '0;
+            code              <= MIDSCALE;
+            saved_code        <= MIDSCALE;
+            done              <= 1'b0;
+            searching         <= 1'b0;
+            comparator_enable <= 1'b0;
         end else begin
-            valid_last <= dcoc_valid;
+            valid_last        <= dcoc_valid;
+            comparator_enable <= dcoc_valid;
 
             if (!dcoc_valid) begin
+                // A search cut short leaves a code that can be far off, so put back the one from before it.
+                if (searching)
+                    code <= saved_code;
                 phase     <= IDLE;
                 done      <= 1'b0;
                 searching <= 1'b0;
             end else if (valid_rise) begin
-                phase          <= first_phase;
+                // The comparator comes out of reset only after this edge, so we always settle
+                // for at least one clock before counting, even with SETTLE at 0.
+                phase          <= SETTLING;
                 settle_count   <= '0;
                 decision_count <= '0;
                 ones           <= '0;
@@ -147,6 +151,7 @@ module dcoc_controller (
                 done           <= 1'b0;
                 searching      <= fast_mode;
                 if (fast_mode) begin
+                    saved_code  <= code;
                     code        <= MIDSCALE;
                     search_step <= FIRST_STEP;
                 end
@@ -161,10 +166,11 @@ module dcoc_controller (
                     COUNTING: begin
                         if (window_end) begin
                             code           <= code_next;
-                            phase          <= first_phase;
                             settle_count   <= '0;
                             decision_count <= '0;
                             ones           <= '0;
+                            if (settle != 6'd0)
+                                phase <= SETTLING;
                             if (searching) begin
                                 search_step <= search_step >> 1;
                                 if (search_step == 9'd1) begin
@@ -183,7 +189,7 @@ module dcoc_controller (
                                     fast_side <= NO_SIDE;
                             end
                         end else begin
-                            decision_count <= decision_count + 8'd1;
+                            decision_count <= decision_count + 10'd1;
                             ones           <= ones_total;
                         end
                     end

@@ -32,7 +32,7 @@ module cahpga_logic_tb;
     wire [28:0] line_in   = {fut, rut, rdt, fdt, gain, comp, dcoc_valid, rst_n, clk};
     wire [17:0] timing_in = {settle, window, cons};
     wire [24:0] dac_out;
-    wire [19:0] status_out;
+    wire [20:0] status_out;
 
     cahpga_logic dut (
         .line_in    (line_in),
@@ -48,9 +48,11 @@ module cahpga_logic_tb;
     wire [3:0]  fine_tap        = status_out[8:5];
     wire [9:0]  code            = status_out[18:9];
     wire        done            = status_out[19];
+    wire        comparator_enable = status_out[20];
 
     chain_standin #(.LSB_INPUT(LSB_INPUT)) chain (
         .clk        (clk),
+        .enable     (comparator_enable),
         .code       (code),
         .coarse_tap (coarse_tap),
         .fine_tap   (fine_tap),
@@ -68,6 +70,7 @@ module cahpga_logic_tb;
     integer case_checks = 0;
     integer decoder_errors = 0;
     integer tap_errors = 0;
+    integer enable_errors = 0;
 
     task automatic check(input logic condition, input string message);
         checks++;
@@ -85,6 +88,7 @@ module cahpga_logic_tb;
         case_checks      = 0;
         decoder_errors   = 0;
         tap_errors       = 0;
+        enable_errors    = 0;
         chain.tap_faults = 0;
     endtask
 
@@ -92,12 +96,14 @@ module cahpga_logic_tb;
         check(decoder_errors == 0, $sformatf("DAC lines disagreed with the code on %0d clocks", decoder_errors));
         check(tap_errors == 0, $sformatf("tap lines were wrong on %0d clocks", tap_errors));
         check(chain.tap_faults == 0, $sformatf("stand-in saw %0d tap words that were not one-hot", chain.tap_faults));
+        check(enable_errors == 0, $sformatf("comparator enable was wrong on %0d clocks", enable_errors));
         $display("case %-34s %3d checks, %0d failed", case_name, case_checks, case_failures);
     endtask
 
-    // Reference for the forced 38 dB window
+    // Reference for the forced 38 dB window and the comparator enable
     logic valid_seen = 1'b0;
     logic search_expected = 1'b0;
+    integer clock_count = 0;
 
     always @(posedge clk) begin
         if (!dcoc_valid)
@@ -105,6 +111,7 @@ module cahpga_logic_tb;
         else if (!valid_seen && fdt == fut)
             search_expected <= 1'b1;
         valid_seen <= dcoc_valid;
+        clock_count++;
     end
 
     function automatic logic [4:0] expected_coarse(input logic [4:0] setting);
@@ -138,6 +145,8 @@ module cahpga_logic_tb;
                     decoder_errors++;
             if (binary_lsb !== code[2:0])
                 decoder_errors++;
+            if (comparator_enable !== valid_seen)
+                enable_errors++;
         end
     end
 
@@ -150,6 +159,7 @@ module cahpga_logic_tb;
     // Code moves
     integer move_count = 0;
     integer moves[0:1023];
+    integer move_clocks[0:1023];
     integer lowest_code = 1023;
     integer highest_code = 0;
     logic   done_seen = 1'b0;
@@ -159,7 +169,8 @@ module cahpga_logic_tb;
         #5;
         if (rst_n) begin
             if (code !== code_before && move_count < 1024) begin
-                moves[move_count] = integer'(code) - integer'(code_before);
+                moves[move_count]       = integer'(code) - integer'(code_before);
+                move_clocks[move_count] = clock_count;
                 move_count++;
             end
             if (code < lowest_code)
@@ -188,10 +199,10 @@ module cahpga_logic_tb;
         return largest;
     endfunction
 
-    function automatic integer count_unknown(input logic [44:0] lines);
+    function automatic integer count_unknown(input logic [45:0] lines);
         integer count;
         count = 0;
-        for (int i = 0; i < 45; i++)
+        for (int i = 0; i < 46; i++)
             if (lines[i] !== 1'b0 && lines[i] !== 1'b1)
                 count++;
         return count;
@@ -231,15 +242,33 @@ module cahpga_logic_tb;
         clocks(2);
     endtask
 
+    // Clocks from the edge that sees DCOC_VALID rise to the given decision of a search
+    function automatic integer decision_clocks(input integer decisions);
+        integer total;
+        integer length;
+        length = (window == 8'd0) ? 1 : integer'(window);
+        total  = 0;
+        for (int i = 1; i <= decisions; i++)
+            total += integer'(settle) + ((i >= 7) ? 4 * length : length);
+        return total;
+    endfunction
+
     // Raise DCOC_VALID and wait for DONE. Returns the clocks from the first edge
     // that saw DCOC_VALID high, or -1 on time-out. Moves are counted after the
     // reload to 512, and the task returns after the monitors have sampled.
-    task automatic run_search(output integer elapsed);
-        integer limit;
-        limit = 12 * (integer'(settle) + integer'(window)) + 20;
+    integer rise_clock = 0;
+
+    task automatic raise_valid();
         @(negedge clk);
         dcoc_valid = 1'b1;
         @(negedge clk);
+        rise_clock = clock_count;
+    endtask
+
+    task automatic run_search(output integer elapsed);
+        integer limit;
+        limit = decision_clocks(9) + integer'(settle) + 20;
+        raise_valid();
         #6;
         clear_moves();
         elapsed = -1;
@@ -263,6 +292,17 @@ module cahpga_logic_tb;
                                  move_count, largest_move()));
     endtask
 
+    // The last three windows are four times WINDOW long
+    task automatic check_step_timing();
+        logic on_time;
+        on_time = (move_count == 9);
+        for (int i = 0; i < move_count && i < 9; i++)
+            if (move_clocks[i] - rise_clock != decision_clocks(i + 1))
+                on_time = 1'b0;
+        check(on_time, $sformatf("decisions were not %0d clocks apart, then %0d for the last three",
+                                 integer'(settle) + integer'(window), integer'(settle) + 4 * integer'(window)));
+    endtask
+
     task automatic check_residual(input real comparator_offset);
         real residual;
         residual = chain.target;
@@ -278,10 +318,13 @@ module cahpga_logic_tb;
         chain.comparator_offset = comparator_offset;
         fast_mode();
         run_search(elapsed);
-        check(elapsed == 9 * (integer'(settle) + integer'(window)),
-              $sformatf("DONE after %0d clocks, expected %0d", elapsed, 9 * (integer'(settle) + integer'(window))));
-        check(elapsed > 0 && elapsed * CLOCK_PERIOD <= 11000.0, "search longer than 11 us");
+        check(elapsed == decision_clocks(9),
+              $sformatf("DONE after %0d clocks, expected %0d", elapsed, decision_clocks(9)));
+        check(elapsed > 0 && (elapsed + integer'(settle)) * CLOCK_PERIOD <= 12000.0,
+              "search and the settling after it longer than 12 us");
         check_search_steps();
+        check_step_timing();
+        check(comparator_enable, "comparator disabled with DCOC_VALID high");
         if (within_range)
             check_residual(comparator_offset);
     endtask
@@ -297,6 +340,7 @@ module cahpga_logic_tb;
         check(code == held && done, "code or DONE moved while DCOC_VALID stayed high");
         drop_valid();
         check(!done, "DONE did not fall with DCOC_VALID");
+        check(!comparator_enable, "comparator still enabled with DCOC_VALID low");
         chain.input_offset = -offset;
         clocks(200);
         check(code == held && move_count == 0, "code moved while DCOC_VALID was low");
@@ -321,8 +365,39 @@ module cahpga_logic_tb;
                         integer'(code) - integer'(start), expected_move));
     endtask
 
+    // A window whose first part holds one COMP level and the rest another. Called on
+    // the falling edge after a decision, it returns on the falling edge after the next.
+    task automatic split_window(input integer first_ones, input integer first_length, input integer rest_ones);
+        #1 pattern_ones = first_ones;
+        clocks(integer'(settle) + first_length - 1);
+        #1 pattern_ones = rest_ones;
+        wait_decision();
+    endtask
+
+    // Drop DCOC_VALID on this falling edge, then check the code and the taps on the
+    // edge that sees it and 50 clocks later.
+    task automatic fall_and_check(input logic [9:0] expected, input string label);
+        dcoc_valid = 1'b0;
+        @(negedge clk);
+        #6;
+        check(code == expected && !done,
+              $sformatf("%s: code %0d at the fall, expected %0d", label, code, expected));
+        check(coarse_tap == expected_coarse(gain) && fine_tap == expected_fine(gain) && !comparator_enable,
+              $sformatf("%s: taps %b %b or enable %b at the fall", label, coarse_tap, fine_tap, comparator_enable));
+        clear_moves();
+        clocks(50);
+        #6;
+        check(code == expected && move_count == 0 && coarse_tap == expected_coarse(gain)
+              && fine_tap == expected_fine(gain) && !done && !comparator_enable,
+              $sformatf("%s: code %0d or taps moved after the fall", label, code));
+    endtask
+
     logic [9:0] held_code;
     logic [9:0] first_code;
+    logic [9:0] searched_code;
+    logic [9:0] tracked_code;
+    logic [9:0] cut_code;
+    logic       last_moves_small;
     logic       forced_all;
     logic       never_down;
 
@@ -553,7 +628,7 @@ module cahpga_logic_tb;
         use_pattern = 1'b0;
         end_case();
 
-        // DCOC_VALID too short to finish
+        // DCOC_VALID too short to finish puts the code from before it back
         start_case("short DCOC_VALID pulse");
         full_calibration(20e-3, 1e-3);
         drop_valid();
@@ -566,11 +641,11 @@ module cahpga_logic_tb;
         dcoc_valid = 1'b0;
         clocks(2);
         held_code = code;
-        check(move_count == 4 && moves[0] == 512 - integer'(first_code),
+        check(move_count == 5 && moves[0] == 512 - integer'(first_code),
               $sformatf("pulse did not reload 512 (%0d moves, first %0d)", move_count, moves[0]));
-        check(move_count == 4 && moves[1] == 256 && moves[2] == -128 && moves[3] == 64,
+        check(move_count == 5 && moves[1] == 256 && moves[2] == -128 && moves[3] == 64,
               $sformatf("pulse steps were %0d %0d %0d", moves[1], moves[2], moves[3]));
-        check(code == 10'd704, $sformatf("pulse left code %0d, expected 704", code));
+        check(code == first_code, $sformatf("pulse left code %0d, expected %0d from before it", code, first_code));
         clocks(300);
         check(code == held_code, $sformatf("code moved from %0d to %0d after the pulse", held_code, code));
         check(!done_seen && !done, "DONE rose on a pulse too short to finish");
@@ -591,7 +666,7 @@ module cahpga_logic_tb;
         @(negedge clk);
         #5;
         forced_all = 1'b1;
-        for (int i = 0; i < 9 * 20; i++) begin
+        for (int i = 0; i < decision_clocks(9); i++) begin
             if (coarse_tap != 5'b10000 || fine_tap != 4'b1000 || chain.gain_db != 38.0 || done)
                 forced_all = 1'b0;
             @(negedge clk);
@@ -605,6 +680,96 @@ module cahpga_logic_tb;
         clocks(1);
         check_residual(2e-3);
         drop_valid();
+        end_case();
+
+        // Long last windows: a window that counts only WINDOW decisions would go the other way
+        start_case("long last windows");
+        fast_mode();
+        window       = 8'd8;
+        settle       = 6'd2;
+        use_pattern  = 1'b1;
+        pattern_ones = 32;
+        raise_valid();
+        check(code == 10'd512, "search did not start from 512");
+        for (int i = 0; i < 6; i++)
+            pattern_window(32, -(256 >> i), "short window, all ones");
+        split_window(32, 8, 0);
+        check(code == 10'd12, $sformatf("step 4: code %0d, expected 12 from 8 ones in 32", code));
+        split_window(0, 8, 32);
+        check(code == 10'd10, $sformatf("step 2: code %0d, expected 10 from 24 ones in 32", code));
+        check(!done, "DONE rose before the step of 1");
+        split_window(32, 16, 0);
+        check(code == 10'd10 && done, $sformatf("step 1: code %0d, DONE %b, expected 10 held at 16 of 32", code, done));
+        drop_valid();
+        use_pattern = 1'b0;
+        end_case();
+
+        // A completed search, a drift followed in normal mode, then fast gaps that end early
+        start_case("completed search and drift");
+        gain = 5'd19;
+        full_calibration(-9e-3, 0.5e-3);
+        searched_code = code;
+        drop_valid();
+        normal_mode(4'd1);
+        chain.input_offset = -10.5e-3;
+        clear_moves();
+        raise_valid();
+        clocks(40 * (100 + 16));
+        check(!done_seen, "DONE rose in normal mode");
+        // With no tone every window is beyond a fast threshold, so the code ends up
+        // hunting over a cycle of 1, 2 and 4 codes around the trip point.
+        check(largest_move() <= 16, $sformatf("largest move %0d while following 21 LSB", largest_move()));
+        last_moves_small = (move_count >= 10);
+        for (int i = move_count - 10; i < move_count && i >= 0; i++)
+            if (moves[i] > 4 || moves[i] < -4)
+                last_moves_small = 1'b0;
+        check(last_moves_small, "last ten moves not within the 1, 2, 4 cycle");
+        check(absolute(chain.target) <= 4.0 * LSB_OUTPUT + 0.5e-3,
+              $sformatf("residual %.2f mV after following the drift", chain.target * 1e3));
+        tracked_code = code;
+        check(tracked_code >= searched_code + 15,
+              $sformatf("normal mode went from %0d only to %0d", searched_code, tracked_code));
+        fall_and_check(tracked_code, "normal-mode fall");
+        end_case();
+
+        start_case("fast gaps cut short");
+        fast_mode();
+        gain = 5'd6;
+        chain.input_offset = 5e-3;
+        for (int steps = 1; steps <= 8; steps++) begin
+            raise_valid();
+            for (int i = 0; i < steps; i++)
+                wait_decision();
+            clocks((7 * steps) % (integer'(settle) + integer'(window)));
+            check(!done && coarse_tap == 5'b10000 && fine_tap == 4'b1000,
+                  $sformatf("after step %0d: DONE or taps off 38 dB before the fall", steps));
+            fall_and_check(tracked_code, $sformatf("cut after step %0d", steps));
+        end
+
+        // The fall seen on the edge of the ninth decision still ends the search
+        raise_valid();
+        for (int i = 0; i < 8; i++)
+            wait_decision();
+        do @(negedge clk); while (dut.controller.window_end !== 1'b1);
+        fall_and_check(tracked_code, "cut on the ninth decision");
+
+        // After the ninth step DONE is up and the fall holds the new code
+        raise_valid();
+        for (int i = 0; i < 9; i++)
+            wait_decision();
+        clocks(3);
+        check(done, "DONE not up after the ninth step");
+        cut_code = code;
+        check(cut_code != tracked_code && absolute(chain.target) <= 1.5 * LSB_OUTPUT,
+              $sformatf("completed search ended at %0d", cut_code));
+        fall_and_check(cut_code, "fall after the ninth step");
+
+        // The copy is taken again at every rise
+        raise_valid();
+        for (int i = 0; i < 3; i++)
+            wait_decision();
+        fall_and_check(cut_code, "cut after a completed search");
+        gain = 5'd19;
         end_case();
 
         // Summary

@@ -7,6 +7,7 @@ module chain_standin #(
     parameter real COMP_DELAY_NS = 5.0
 ) (
     input  logic       clk,
+    input  logic       enable,
     input  logic [9:0] code,
     input  logic [4:0] coarse_tap,
     input  logic [3:0] fine_tap,
@@ -81,7 +82,8 @@ module chain_standin #(
 
     // Comparator decision
     // Tap words are judged here, at the decision, because the decoder passes
-    // through other words within one time step.
+    // through other words within one time step. A decision taken with the latch
+    // held in reset comes out unknown, so a count that uses one turns the code unknown.
     always @(posedge clk) begin
         real noise;
         real decided;
@@ -89,7 +91,10 @@ module chain_standin #(
             tap_faults = tap_faults + 1;
         noise   = (noise_sigma > 0.0) ? noise_sigma * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0;
         decided = output_at($realtime) + comparator_offset + noise;
-        comp <= #(COMP_DELAY_NS) (decided > 0.0);
+        if (enable === 1'b1)
+            comp <= #(COMP_DELAY_NS) (decided > 0.0);
+        else
+            comp <= #(COMP_DELAY_NS) 1'bx;
     end
 
 endmodule
