@@ -1,9 +1,11 @@
 cahpga fast-mode calibration of the whole circuit, controller in d_cosim
 
 .param vos=0.02
-.param gain_cal=19 gain_read=19 t_read=11.5u
+.param gain_cal=19 gain_read=19
 .param window=4 settle=16 cons=1 fdt=16 rdt=16 rut=16 fut=16
-.param t_ramp=1u t_reset=1.5u t_enable=2u
+.param t_clock=50n t_ramp=1u t_reset=1.5u t_enable=2.01u
+.param t_gap={(10*settle + 18*window)*t_clock}
+.param t_read={t_enable + t_gap} t_stop={t_read + 1.5u}
 .param vcm_in={vdd/2}
 .func bit(x, p) {floor(x/p) - 2*floor(x/(2*p))}
 
@@ -22,13 +24,15 @@ rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
 * 20 MHz clock with 1 ns edges through 50 ohm
-vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n 24n 50n)
+vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
-vcompen comp_en 0 pwl(0 0 {t_ramp} {dvdd})
 
-* reset and calibration enable
+* reset, then one idle gap of the minimum length
+* DCOC_VALID changes 10 ns after a rising CLK edge, as it would from a flop on CLK.
+* It falls once the chain has settled after the last step, and the residual is read
+* with the comparator held in reset as in a received frame.
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {dvdd})
-vvalid dcoc_valid 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {dvdd})
+vvalid dcoc_valid 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {dvdd} {t_read} {dvdd} {t_read+1n} 0)
 
 * static control words, held by the logic supply
 vg0 gain0 0 pwl(0 0 {t_ramp} {dvdd*bit(gain_cal,1)} {t_read} {dvdd*bit(gain_cal,1)} {t_read+1n} {dvdd*bit(gain_read,1)})
@@ -86,7 +90,7 @@ xlogic dvdd 0 clk rst_n dcoc_valid comp
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done comp_en
 + cahpga_logic_wrap
 
 * analog core
@@ -100,16 +104,17 @@ xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
 cloadp voutp 0 1p
 cloadn voutn 0 1p
 
+.tran 10n {t_stop} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(voutp) v(voutn) v(dcoc_valid) v(done) v(c32) v(f6) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vavdd)
-
-* DCOC_DONE comes 9 us after the enable; the residual is read over the last microsecond
-tran 10n 13u uic
+save v(voutp) v(voutn) v(dcoc_valid) v(done) v(comp_en) v(c32) v(f6) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vavdd)
+run
+rusage all
 
 let vdiff = v(voutp) - v(voutn)
 let iavdd = -i(vavdd)
-wrdata cal.dat vdiff iavdd v(dcoc_valid) v(done) v(c32) v(f6) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+wrdata cal.dat vdiff iavdd v(dcoc_valid) v(done) v(comp_en) v(c32) v(f6) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

@@ -8,6 +8,7 @@ import numpy as np
 
 BAND_V = 0.015
 RESIDUAL_WINDOW_S = 1e-6
+CODE_DELAY_S = 20e-9
 COLUMNS = ["time", "vdiff", "iavdd", "v(dcoc_valid)", "v(done)", "v(c32)", "v(f6)"] + [
     f"v(code{k})" for k in range(10)
 ]
@@ -68,8 +69,9 @@ def rising_edge(time, value, threshold, after=None):
     return None
 
 
-def code_at(data, index, threshold):
-    return sum(1 << k for k in range(10) if data[f"v(code{k})"][index] > threshold)
+def codes(data, threshold):
+    """DAC code at every sample, from the ten code lines."""
+    return sum((data[f"v(code{k})"] > threshold).astype(int) << k for k in range(10))
 
 
 def measure(data):
@@ -85,16 +87,25 @@ def measure(data):
     t_done = rising_edge(time, data["v(done)"], threshold, after=t_enable)
     if t_done is None:
         raise MeasureError("DCOC_DONE never rose after the enable")
+    code = codes(data, threshold)
+    done_index = np.searchsorted(time, t_done + CODE_DELAY_S)
+    if done_index >= len(time):
+        raise MeasureError("run ends at DCOC_DONE")
+    final_code = int(code[done_index])
 
-    # residual read at 38 dB at the end of the run
+    # residual at 38 dB with the code that the search left, at the end of the run
     t_end = time[-1]
     start = t_end - RESIDUAL_WINDOW_S
     if start <= t_done:
         raise MeasureError("run ends less than 1 us after DCOC_DONE")
     window = time >= start
-    for name in ("v(done)", "v(c32)", "v(f6)"):
+    for name in ("v(c32)", "v(f6)"):
         if np.any(data[name][window] < threshold):
             raise MeasureError(f"{name} not high over the residual window")
+    moved = np.nonzero(window & (code != final_code))[0]
+    if len(moved):
+        raise MeasureError(f"code {code[moved[0]]} at {time[moved[0]] * 1e6:.3f} us in the residual window, "
+                           f"not the {final_code} left at DCOC_DONE")
     residual = abs(mean_over(time, data["vdiff"], start, t_end))
 
     # last exit from the band after the enable
@@ -112,12 +123,11 @@ def measure(data):
     idd = mean_over(time, data["iavdd"], t_enable, t_done)
 
     steps = []
-    previous = code_at(data, np.searchsorted(time, t_enable), threshold)
+    previous = code[np.searchsorted(time, t_enable)]
     for index in np.nonzero((time > t_enable) & (time <= t_done + 100e-9))[0]:
-        code = code_at(data, index, threshold)
-        if code != previous:
-            steps.append((time[index], code))
-            previous = code
+        if code[index] != previous:
+            steps.append((time[index], int(code[index])))
+            previous = code[index]
 
     return {
         "t_enable": t_enable,
@@ -126,7 +136,7 @@ def measure(data):
         "settle_us": None if settle is None else settle * 1e6,
         "idd_ma": idd * 1e3,
         "steps": steps,
-        "final_code": code_at(data, len(time) - 1, threshold),
+        "final_code": final_code,
     }
 
 

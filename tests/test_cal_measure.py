@@ -42,6 +42,28 @@ def test_last_exit_wins():
     assert late == pytest.approx(16.0 - 3.0, abs=0.02)
 
 
+def test_read_with_dcoc_valid_low():
+    # the record drops DCOC_VALID and DONE at 18 us and reads the last microsecond
+    data = record(offset_v=0.006)
+    assert data["v(dcoc_valid)"][-1] == 0.0 and data["v(done)"][-1] == 0.0
+    result = cal_measure.measure(data)
+    assert result["residual_mv"] == pytest.approx(6.0, abs=0.05)
+    assert result["t_done"] == pytest.approx(14e-6, abs=2e-9)
+
+
+def test_code_moved_after_done():
+    # a code put back at the fall is not the calibrated one, wherever it moves
+    for when in (18e-6, 22.5e-6):
+        with pytest.raises(cal_measure.MeasureError):
+            cal_measure.measure(record(code_moves_at=when))
+    assert cal_measure.measure(record(code_moves_at=14e-6 - 1e-9))["final_code"] == 512
+
+
+def test_not_at_38db():
+    with pytest.raises(cal_measure.MeasureError):
+        cal_measure.measure(record(taps_drop_at=22.9e-6))
+
+
 def test_current_only_while_calibrating():
     low = cal_measure.measure(record(idd_ma=1.0))["idd_ma"]
     high = cal_measure.measure(record(idd_ma=3.0))["idd_ma"]
