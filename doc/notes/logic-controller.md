@@ -4,6 +4,8 @@ The controller (rtl/dcoc_controller.sv) runs on the rising edge of CLK with an a
 
 DCOC_VALID and COMP go straight into the flops. We assume DCOC_VALID comes from logic on the same CLK, and COMP is held by the comparator's SR latch from 10 ns after the edge until the next edge.
 
+COMP_EN is DCOC_VALID delayed by one flop. It lets the comparator out of reset from the first edge that sees DCOC_VALID high and holds its latch in reset again from the first edge that sees it low, so the comparator's kickback and its 20 MHz supply current stay off the ADC inputs while a frame is received. The decision taken on the edge that sees the rise is made with the latch still in reset. The first phase after a rise is therefore always SETTLING, and with SETTLE at 0 the controller waits one clock before it counts.
+
 ## Branches
 
 | Window result (ones*32 against T*WINDOW) | Branch | Code move |
@@ -18,9 +20,18 @@ COMP = 1 means the chain output is positive, and a higher code raises it, so one
 
 ## Fast mode
 
-Fast mode is FDT == FUT. A rising edge of DCOC_VALID in fast mode loads 512 and a step of 256, and forces the taps to 38 dB (C32 and F6) from that clock edge. Each window moves the code by the step and halves it. A window that lands exactly on the threshold (2 of 4 with the defaults) keeps the code and still halves the step. After the decision at step 1, DCOC_DONE is asserted, the taps go back to GAIN and the code holds until DCOC_VALID falls. DONE falls on the first edge that sees DCOC_VALID low. The search makes 9 decisions, so the final code is odd and lies within one code of the comparator trip point.
+Fast mode is FDT == FUT. A rising edge of DCOC_VALID in fast mode copies the code into a save register, loads 512 and a step of 256, and forces the taps to 38 dB (C32 and F6) from that clock edge. Each window moves the code by the step and halves it. A window that lands exactly on the threshold (2 of 4 with the defaults) keeps the code and still halves the step. The windows of the last three decisions (steps 4, 2 and 1) are four times WINDOW long, because near the end of the search the output sits within a few LSB of zero and a longer majority halves the effect of noise at the decision. A long window compares ones*32 with each threshold times 4*WINDOW, so the thresholds keep their meaning. After the decision at step 1, DCOC_DONE is asserted, the taps go back to GAIN and the code holds until DCOC_VALID falls. DONE falls on the first edge that sees DCOC_VALID low. The search makes 9 decisions, so the final code is odd and lies within one code of the comparator trip point.
 
-With the defaults (WINDOW 4, SETTLE 16) DONE rises exactly 180 clocks (9.0 us at 20 MHz) after the first edge that sees DCOC_VALID high. A pulse that ends earlier leaves the code where the last decision put it, with DONE low. The next rise starts again from 512.
+| Clocks from the edge that sees DCOC_VALID rise | Defaults (S = 16, W = 4) |
+|---|---|
+| decision k of the first six, k (S + W) | 20 to 120 |
+| decision 7, 8 and 9, 6 (S + W) + (k - 6)(S + 4W) | 152, 184, 216 |
+| DCOC_DONE, 9 S + 18 W | 216 (10.8 us) |
+| minimum idle gap, 10 S + 18 W | 232 (11.6 us) |
+
+The minimum idle gap adds the settling after the last step to the time to DONE. A gap of that length leaves the output settled at the final code when the frame starts, and the datasheet quotes it.
+
+A fall of DCOC_VALID before DONE ends the search on the first edge that sees it low. On that edge the taps go back to GAIN, COMP_EN falls and the code returns to the saved copy. A code halfway through a search can be hundreds of millivolts off at the output, and the copy is the code the frame was running with before the gap, including whatever normal mode had tracked since the last completed search. A fall after DONE, and every fall in normal mode, only holds the code.
 
 ## Normal mode
 
@@ -37,28 +48,33 @@ GAIN 0 to 19 selects 2*GAIN dB, coarse tap 8*(GAIN/4) and fine tap 2*(GAIN mod 4
 | line_in[28:0] | CLK, RST_N, DCOC_VALID, COMP, GAIN0..4, FDT0..4, RDT0..4, RUT0..4, FUT0..4 |
 | timing_in[17:0] | CONS0..3, WINDOW0..7, SETTLE0..5 |
 | dac_out[24:0] | T0..T14, M0..M6, B0..B2 |
-| status_out[19:0] | C0, C8, C16, C24, C32, F0, F2, F4, F6, CODE0..9, DONE |
+| status_out[20:0] | C0, C8, C16, C24, C32, F0, F2, F4, F6, CODE0..9, DONE, COMP_EN |
 
-The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0 to dvdd with 0.5 ns edges, and the d_cosim instance adds 100 ps.
+The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0 to dvdd with 0.5 ns edges, and the d_cosim instance adds 100 ps. COMP_EN leaves the wrapper as its last pin and drives the pga_core pin of the same name in the cal bench.
 
 ## Testbench
 
-`make logic-bench` runs tests/logic/cahpga_logic_tb.sv around a stand-in for the chain. The stand-in output is Av*(vos + (code - 511.5)*72.2 uV) plus a comparator offset, with Av taken from the tap lines and an 84 ns settling time constant (1.9 MHz). A tap word that is not one-hot counts as a fault and drops the stand-in to 0 dB. The residual limit is 1.5 LSB at the output (8.6 mV) plus the comparator offset.
+`make logic-bench` runs tests/logic/cahpga_logic_tb.sv around a stand-in for the chain. The stand-in output is Av*(vos + (code - 511.5)*72.2 uV) plus a comparator offset, with Av taken from the tap lines and an 84 ns settling time constant (1.9 MHz). A tap word that is not one-hot counts as a fault and drops the stand-in to 0 dB. A decision taken while COMP_EN is low comes out unknown, so a window that counted one would turn the code unknown. The residual limit is 1.5 LSB at the output (8.6 mV) plus the comparator offset.
 
 | Case | What is checked |
 |---|---|
 | reset | outputs known, code 512 |
 | gain taps | tap one-hots for GAIN 0 to 31 |
-| search at -36, -20, -3, +3, +20, +36 mV | 180 clocks to DONE, steps 256 down to 1, residual, hold with DCOC_VALID high and low |
+| search at -36, -20, -3, +3, +20, +36 mV | 216 clocks to DONE, each decision on its clock of the table above, steps 256 down to 1, residual, hold with DCOC_VALID high and low |
 | back to back -20 then +20 mV | second search restarts from 512 |
 | held 1000 pushed up | normal mode from 1001 at -45 mV, first step CONS, ends at 1023 without wrap |
 | search and push at the bottom | search at +45 mV ends at 1, normal mode ends at 0 without wrap |
 | normal re-enable at +3 mV | every window moves at most CONS, code stays within CONS |
 | normal tracking 0 to +3 mV | first step CONS, no step above 64, residual within 3 LSB after 40 windows |
 | normal thresholds and step | every boundary of the table above, doubling and the cap of 64 |
-| fast mode at MSR 1/2 | a window on the threshold holds and halves |
+| fast mode at MSR 1/2 | a window on the threshold holds and halves, in the short and the long windows |
 | regular branch saturates | CONS 15 stops at 1023 |
-| short DCOC_VALID pulse | stops after three steps at 704, DONE low, next search works |
-| search with GAIN 0 | taps at 38 dB for all 180 clocks, GAIN 0 at DONE |
+| short DCOC_VALID pulse | three steps, then the code from before the pulse is back, DONE low, next search works |
+| search with GAIN 0 | taps at 38 dB for all 216 clocks, GAIN 0 at DONE |
+| long last windows | with COMP high for the first WINDOW decisions of a long window and low after, the code moves up, so all 4 W decisions count |
+| completed search and drift | a search at -9 mV, then normal mode follows -1.5 mV (21 LSB), and its fall holds the code |
+| fast gaps cut short | a fall after each of steps 1 to 8, on the edge of the ninth decision and after DONE, with GAIN at 12 dB: code, taps, DONE and COMP_EN on the edge that sees the fall and 50 clocks later, then a cut after a completed search restores that search's code |
 
-Every case also checks the T, M and B lines against the code and the taps against GAIN on every clock. The bench prints each failed check, then `unknown_outputs` and, last, `failures`.
+Every case also checks the T, M and B lines against the code, the taps against GAIN and COMP_EN against DCOC_VALID on every clock. The bench prints each failed check, then `unknown_outputs` and, last, `failures`. It runs 412 checks.
+
+With no tone at the comparator, every normal-mode window lies beyond a fast threshold, and the doubling step leaves the code hunting over a cycle of 1, 2 and 4 codes around the trip point (up to 4 LSB, 23 mV at 38 dB, at the instant of a fall). The drift case checks that bound. In a frame the tone spreads the MSR into the hold band, and the model's tracking rows cover that case.

@@ -6,6 +6,8 @@ The first top had one 47-bit input vector and one 45-bit output vector. In ngspi
 
 We split the top into four ports of 29, 18, 25 and 20 bits (line_in, timing_in, dac_out, status_out). Icarus keeps them in declaration order, which is all d_cosim needs. The smoke deck then ran a search to a target code of 789.3 and ended at 789 with DONE at 9.0 us after the enable.
 
+COMP_EN went onto the top of status_out, which is now 21 bits wide. The wrapper lists d_comp_en first among the status nodes, since the vector is taken from its most significant bit. A new output goes into a port that still has room below 32 bits.
+
 ## Lower-case vvp path
 
 ngspice lowers the case of the whole .model line, including the quoted sim_args path. A vvp file under /work/scratch/C was looked for under /work/scratch/c and not found, and the instance then ran with no ports and a warning only. The wrapper uses $ROOT/build/logic/cahpga_logic.vvp, so the project must sit in a path without capitals. The path is not fixed here, and a clone under a folder with capitals will fail in the same way.
