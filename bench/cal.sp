@@ -2,8 +2,9 @@ cahpga fast-mode calibration of the whole circuit, controller in d_cosim
 
 .param vos=0.02
 .param gain_cal=19 gain_read=19
-.param window=4 settle=16 cons=1 fdt=16 rdt=16 rut=16 fut=16
+.param window=4 settle=24 cons=1 fdt=16 rdt=16 rut=16 fut=16
 .param t_clock=50n t_ramp=1u t_reset=1.5u t_enable=2.01u
+.param t_clock_start={t_enable - 10n - 4*t_clock}
 .param t_gap={(10*settle + 18*window)*t_clock}
 .param t_read={t_enable + t_gap} t_stop={t_read + 1.5u}
 .param vcm_in={vdd/2}
@@ -24,7 +25,9 @@ rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
 * 20 MHz clock with 1 ns edges through 50 ohm
-vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n {t_clock/2-1n} {t_clock})
+* The clock starts four cycles before the enable. Before it the logic is in reset or idle
+* and the comparator held in reset, so the cycles left out would change no figure.
+vclk clksrc 0 pulse(0 {dvdd} {t_clock_start} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
 
 * reset, then one idle gap of the minimum length
