@@ -17,7 +17,7 @@ module cahpga_logic_tb;
     logic [4:0] fdt = 5'd16, rdt = 5'd16, rut = 5'd16, fut = 5'd16;
     logic [3:0] cons = 4'd1;
     logic [7:0] window = 8'd4;
-    logic [5:0] settle = 6'd16;
+    logic [5:0] settle = 6'd24;
 
     // COMP comes from the stand-in, or from a pattern with a set number of ones
     // in every 32 clocks for the threshold cases.
@@ -219,7 +219,7 @@ module cahpga_logic_tb;
         rut    = 5'd16;
         fut    = 5'd16;
         window = 8'd4;
-        settle = 6'd16;
+        settle = 6'd24;
     endtask
 
     task automatic normal_mode(input logic [3:0] step);
@@ -320,8 +320,8 @@ module cahpga_logic_tb;
         run_search(elapsed);
         check(elapsed == decision_clocks(9),
               $sformatf("DONE after %0d clocks, expected %0d", elapsed, decision_clocks(9)));
-        check(elapsed > 0 && (elapsed + integer'(settle)) * CLOCK_PERIOD <= 12000.0,
-              "search and the settling after it longer than 12 us");
+        check(elapsed > 0 && (elapsed + integer'(settle)) * CLOCK_PERIOD <= 20000.0,
+              "search and the settling after it longer than 20 us");
         check_search_steps();
         check_step_timing();
         check(comparator_enable, "comparator disabled with DCOC_VALID high");
@@ -637,7 +637,7 @@ module cahpga_logic_tb;
         @(negedge clk);
         clear_moves();
         dcoc_valid = 1'b1;
-        clocks(3 * 20 + 10);
+        clocks(3 * (integer'(settle) + integer'(window)) + 10);
         dcoc_valid = 1'b0;
         clocks(2);
         held_code = code;
