@@ -22,14 +22,16 @@ COMP = 1 means the chain output is positive, and a higher code raises it, so one
 
 Fast mode is FDT == FUT. A rising edge of DCOC_VALID in fast mode copies the code into a save register, loads 512 and a step of 256, and forces the taps to 38 dB (C32 and F6) from that clock edge. Each window moves the code by the step and halves it. A window that lands exactly on the threshold (2 of 4 with the defaults) keeps the code and still halves the step. The windows of the last three decisions (steps 4, 2 and 1) are four times WINDOW long, because near the end of the search the output sits within a few LSB of zero and a longer majority halves the effect of noise at the decision. A long window compares ones*32 with each threshold times 4*WINDOW, so the thresholds keep their meaning. After the decision at step 1, DCOC_DONE is asserted, the taps go back to GAIN and the code holds until DCOC_VALID falls. DONE falls on the first edge that sees DCOC_VALID low. The search makes 9 decisions, so the final code is odd and lies within one code of the comparator trip point.
 
-| Clocks from the edge that sees DCOC_VALID rise | Defaults (S = 16, W = 4) |
+| Clocks from the edge that sees DCOC_VALID rise | Defaults (S = 24, W = 4) |
 |---|---|
-| decision k of the first six, k (S + W) | 20 to 120 |
-| decision 7, 8 and 9, 6 (S + W) + (k - 6)(S + 4W) | 152, 184, 216 |
-| DCOC_DONE, 9 S + 18 W | 216 (10.8 us) |
-| minimum idle gap, 10 S + 18 W | 232 (11.6 us) |
+| decision k of the first six, k (S + W) | 28 to 168 |
+| decision 7, 8 and 9, 6 (S + W) + (k - 6)(S + 4W) | 208, 248, 288 |
+| DCOC_DONE, 9 S + 18 W | 288 (14.4 us) |
+| minimum idle gap, 10 S + 18 W | 312 (15.6 us) |
 
-The minimum idle gap adds the settling after the last step to the time to DONE. A gap of that length leaves the output settled at the final code when the frame starts, and the datasheet quotes it.
+SETTLE = 24 comes from the recovery of the chain after the first step from a clipped output, which the cal settling notes give for every corner.
+
+The minimum idle gap adds the settling after the last step to the time to DONE. A gap of that length leaves the output settled at the final code when the frame starts, and it is the gap the datasheet must give.
 
 A fall of DCOC_VALID before DONE ends the search on the first edge that sees it low. On that edge the taps go back to GAIN, COMP_EN falls and the code returns to the saved copy. A code halfway through a search can be hundreds of millivolts off at the output, and the copy is the code the frame was running with before the gap, including whatever normal mode had tracked since the last completed search. A fall after DONE, and every fall in normal mode, only holds the code.
 
@@ -60,7 +62,7 @@ The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0
 |---|---|
 | reset | outputs known, code 512 |
 | gain taps | tap one-hots for GAIN 0 to 31 |
-| search at -36, -20, -3, +3, +20, +36 mV | 216 clocks to DONE, each decision on its clock of the table above, steps 256 down to 1, residual, hold with DCOC_VALID high and low |
+| search at -36, -20, -3, +3, +20, +36 mV | 288 clocks to DONE, each decision on its clock of the table above, steps 256 down to 1, residual, hold with DCOC_VALID high and low |
 | back to back -20 then +20 mV | second search restarts from 512 |
 | held 1000 pushed up | normal mode from 1001 at -45 mV, first step CONS, ends at 1023 without wrap |
 | search and push at the bottom | search at +45 mV ends at 1, normal mode ends at 0 without wrap |
@@ -70,7 +72,7 @@ The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0
 | fast mode at MSR 1/2 | a window on the threshold holds and halves, in the short and the long windows |
 | regular branch saturates | CONS 15 stops at 1023 |
 | short DCOC_VALID pulse | three steps, then the code from before the pulse is back, DONE low, next search works |
-| search with GAIN 0 | taps at 38 dB for all 216 clocks, GAIN 0 at DONE |
+| search with GAIN 0 | taps at 38 dB for all 288 clocks, GAIN 0 at DONE |
 | long last windows | with COMP high for the first WINDOW decisions of a long window and low after, the code moves up, so all 4 W decisions count |
 | completed search and drift | a search at -9 mV, then normal mode follows -1.5 mV (21 LSB), and its fall holds the code |
 | fast gaps cut short | a fall after each of steps 1 to 8, on the edge of the ninth decision and after DONE, with GAIN at 12 dB: code, taps, DONE and COMP_EN on the edge that sees the fall and 50 clocks later, then a cut after a completed search restores that search's code |
