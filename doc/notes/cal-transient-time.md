@@ -1,19 +1,58 @@
-# Calibration transient too slow for CI
+# Calibration transient run time
 
-The first whole-circuit calibration at tt (23 us of transient, a 1 ns print step, every string unit its own rsil) had not finished after the 20 minutes that the cal bench allows. A 4 us slice of the same deck took 3.5 min on one core, which puts the whole run near 20 min against the 6 min of the CI budget.
+The cal bench simulates the whole circuit from a supply ramp through one idle gap of the minimum length. Nearly all of its cost is the clocked comparator, so the run time follows the number of clock cycles and the time points that each cycle takes.
 
-Two things set the cost. The strings held about 1100 rsil instances, each a three-terminal r3_cmc model, which took more time per point than the 400 MOS devices. The 1 ns print step also capped the internal step at 1 ns between clock edges.
+| Stretch | From | To | Clock |
+|---|---|---|---|
+| supply ramp, bias and CMFB start-up | 0 | 1 us | none |
+| RST_N released | 1.5 us | | none |
+| clock starts | 1.80 us | | 20 MHz |
+| DCOC_VALID rises, 10 ns after a rising edge | 2.01 us | | |
+| DCOC_DONE (9 S + 18 W clocks) | 16.45 us | | |
+| DCOC_VALID falls (10 S + 18 W clocks) | 17.61 us | | |
+| residual read, DCOC_VALID low | 18.11 us | 19.11 us | |
 
-We now simulate each run of ten units as one rsil with the same value (l = 184.33 um at w = 0.5 um gives 2499 ohm against 2499.4 ohm for ten 17.23 um units at tt). The units are still drawn one by one, and ten units in series draw the same total mismatch as one resistor of their area. The print step is 10 ns, and the run enables at 2 us and ends at 13 us, 2 us after DCOC_DONE, which leaves the 1 us residual window clear of the last step.
+With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles. Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
 
-| Change on the 4 us slice at tt | Time |
-|---|---|
-| as first written | 3 min 28 s |
-| 10 ns print step | 2 min 55 s |
-| ten-unit runs merged | 1 min 56 s |
-| both | 1 min 49 s |
-| KLU instead of SPARSE | no gain (2 min 05 s) |
+## Where the time goes
 
-The whole calibration at tt, vos = +20 mV, then took 6 min 10 s on one core under `signoff sim` (residual 0.65 mV, settled 7.0 us after the enable).
+`rusage all` at the end of the deck puts the counts into every run log. In every run below about 85 % of the time is matrix load, that is device evaluation, so the cost follows the Newton iterations. At the configuration's tolerances a clocked cycle takes about 170 accepted time points whether the search is running or not, which is why the stretches before the enable and after DONE cost as much per cycle as the search.
 
-One run at slow_cold (vos = +20 mV) took 6 min 24 s on one core, 24 s over the 6 min budget of the plan, with two more ngspice runs on other cores of the machine. Five mismatch samples at tt, both signs, took 18 min of wall time for 12 runs on 8 cores, or 7.7 min a run under that load.
+Two settings decide the count. ngspice forces trtol to 1 as soon as the deck holds an XSPICE A device (the log says "Reducing trtol to 1 for xspice 'A' devices"), and `set xtrtol=7` in the control block puts it back. The deck's own `.options` line comes after the configuration's `[spice]` options in the run deck, and the later line wins: a small deck with `.option reltol=1e-4` followed by `.options reltol=1e-3` reports reltol = 0.001 from `option`, and the cal run logs show the expected change in points.
+
+## Measurements
+
+Every run is `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at vos=0.02` on the schematic, one thread, with two to four other ngspice runs on the 8-core machine. Time is ngspice's total analysis time from `rusage all`.
+
+| Deck | Transient | reltol, trtol | Time | Time points (rejected) | Iterations | Code | Residual | Settle | Idd |
+|---|---|---|---|---|---|---|---|---|---|
+| first circuit, S = 16, clock from 1 us | 13.0 us | 1e-4, 1 | 425 s | 55,211 (13,269) | 180,924 | 191 | 4.6319 mV | 8.073 us | 1.2073 mA |
+| long last windows and gap, S = 16 | 15.1 us | 1e-4, 1 | 461 s | 64,688 (15,542) | 212,308 | 191 | 4.6319 mV | 9.313 us | 1.2097 mA |
+| same | 15.1 us | 1e-3, 7 | 206 s | 16,216 (2,921) | 99,637 | 191 | 4.6319 mV | 9.319 us | 1.2097 mA |
+| S = 24, clock from 1.8 us (committed) | 19.1 us | 1e-4, 1 | 606 s | 79,066 (19,005) | 259,410 | 191 | 4.6319 mV | 12.513 us | 1.2093 mA |
+
+Loose tolerances (reltol 1e-3 and trtol 7) cut the time points per cycle from about 170 to 46 and the run time to less than half, with the same final code, the same residual, and the settling time 6 ns apart. The print step is not a lever. A run with 25 ns in place of 10 ns took 13,250 points against 13,290, because the clock edges set the steps.
+
+The committed deck keeps the configuration's tolerances all the same, because the loose ones stop runs with "Timestep too small" (next section). SETTLE = 24, which the settling notes explain, adds 80 clock cycles to the run, so a cal run now takes about 10 min at slow_cold on this machine, against 7 min before. The cal bench's time-out is 45 min to leave room for a CI machine with every core busy, where the first circuit's 6 min runs took 15 to 18 min.
+
+## Timestep too small
+
+Every stop below is on a rising CLK edge, at its start or within the first 0.7 ns while CLK passes 0.2 to 0.4 V and the latch tail turns on. The log gives "cause unrecorded", and the last time point took 1212 iterations in 12 attempts, each one the 100 iterations that ngspice's Newton loop always allows whatever itl4 says. `.options itl4=50` and `itl1` changed nothing, not even the iteration count of the run. A step down to 1e-20 s does not converge, so the stop is not a matter of step size.
+
+| Settings (S = 16 deck unless given) | Run | Result |
+|---|---|---|
+| reltol 1e-4, trtol 1 | slow_cold +20 mV, and at S = 24 slow_cold +20 mV and the crossing at +22.77 and -22.91 mV | complete |
+| reltol 1e-3, trtol 1 | slow_cold +20 mV | stopped at 6.20 us |
+| reltol 1e-4, trtol 7 | slow_cold +20 mV | stopped at 1.45 us |
+| reltol 1e-3, trtol 7 | slow_cold +20 mV, tt -20 mV, fast_hot +20 mV | complete |
+| reltol 1e-3, trtol 7 | tt +20 mV | stopped at 14.50 us, after DCOC_VALID fell |
+| reltol 1e-3, trtol 7, S = 24 | slow_cold +20 mV | stopped at 14.70 us, in the search |
+| reltol 1e-3, trtol 7, S = 24 | crossing +22.77 mV | stopped at 7.75 us, in the search |
+| reltol 1e-3 abstol 1e-10, trtol 7, S = 24 | slow_cold +20 mV, tt +20 mV, crossing +22.77 mV | stopped at 1.85, 12.60 and 9.90 us |
+| reltol 1e-3, trtol 7, 2 ns clock edges | slow_cold +20 mV | stopped at 1.65 us |
+
+Any change to the deck moves the stops about (another edge time, a bridge delay), so one run that completes shows little. A clock made smooth with a tanh of a sine, which has no breakpoints, stopped sooner. With the comparator's CLK gated by COMP_EN in a scratch copy of the netlist outside the project, the tt +20 mV run that had stopped after the fall completed (code 245, residual 0.648 mV), and slow_cold +20 mV completed with and without it. The stops at 6.20, 7.75 and 14.70 us came in the search, though, where COMP_EN changes nothing.
+
+The XSPICE bridge on the clock takes part. The step bench, which has no A device, completed nine runs at reltol 1e-4 with trtol 7 and one at reltol 1e-3. The same step bench at slow_cold with one adc_bridge on CLK, feeding only a d_buffer, stopped at the first rising edge (1.05 us). It stopped in the same way with the bridge on the clock source node and with thresholds at 0.3 and 0.7 of dvdd, while a bridge on COMP or on a constant node ran through. In the cal deck, taking the logic's CLK from CLK through 1 kohm and 20 fF let the runs that had stopped at 1.45 and 6.20 us through, but the crossing run at reltol 1e-3 and trtol 7 stopped again, at 7.9 us. The clock bridge is one trigger, not the whole story.
+
+Loose tolerances are therefore not usable yet, and the committed deck runs at reltol 1e-4 with trtol 1. Two lines would bring the 2.1 times faster run back (`.options reltol=1e-3` before `.tran` and `set xtrtol=7` before `run`) once the stops are understood.
