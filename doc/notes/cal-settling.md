@@ -55,6 +55,21 @@ The hard case for the first decision is an offset 2 LSB short of one 256-LSB ste
 
 In both runs the decision after the first step goes the right way (back up from 256, back down from 768), and the search ends one code from the trip point. The same offsets were not run at SETTLE 16.
 
+## Calibration at the corners with SETTLE 24
+
+The committed cal deck at each corner of the specification, on the schematic, run by `signoff sim signoff/cahpga.toml cal --corner C --samples 0 --at vos=V`:
+
+| Corner | vos | Final code | Residual | Time to 15 mV | Idd |
+|---|---|---|---|---|---|
+| tt | +20 mV | 245 | 0.65 mV | 10.48 us | 1.270 mA |
+| tt | -20 mV | 779 | 5.21 mV | 8.50 us | 1.270 mA |
+| slow_cold | +20 mV | 191 | 4.63 mV | 12.51 us | 1.209 mA |
+| slow_cold | -20 mV | 831 | 0.27 mV | 12.48 us | 1.209 mA |
+| fast_hot | +20 mV | 271 | 0.08 mV | 12.50 us | 1.326 mA |
+| fast_hot | -20 mV | 753 | 6.24 mV | 14.47 us | 1.326 mA |
+
+The mismatch samples were not run at SETTLE 24.
+
 ## DAC carry at the crossing
 
 With the code stepped across the MSB carry from 767 to 768, the output at the crossing moved by 10.91 mV against 6.63 mV for a step inside the LSB segment, a DNL of +0.65 LSB at that carry with no mismatch. At tt and fast_hot the same carry is within 0.04 LSB. The specification's DNL row limits the negative side only, so this does not fail it, but the residual budget at the crossing assumes 0.35 LSB of carry DNL in the last step.
