@@ -29,11 +29,25 @@ Every run is `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0
 | first circuit, S = 16, clock from 1 us | 13.0 us | 1e-4, 1 | 425 s | 55,211 (13,269) | 180,924 | 191 | 4.6319 mV | 8.073 us | 1.2073 mA |
 | long last windows and gap, S = 16 | 15.1 us | 1e-4, 1 | 461 s | 64,688 (15,542) | 212,308 | 191 | 4.6319 mV | 9.313 us | 1.2097 mA |
 | same | 15.1 us | 1e-3, 7 | 206 s | 16,216 (2,921) | 99,637 | 191 | 4.6319 mV | 9.319 us | 1.2097 mA |
-| S = 24, clock from 1.8 us (committed) | 19.1 us | 1e-4, 1 | 606 s | 79,066 (19,005) | 259,410 | 191 | 4.6319 mV | 12.513 us | 1.2093 mA |
+| S = 24, clock from 1.8 us | 19.1 us | 1e-4, 1 | 606 s | 79,066 (19,005) | 259,410 | 191 | 4.6319 mV | 12.513 us | 1.2093 mA |
+| same, logic clock through 1 kohm and 20 fF | 19.1 us | 1e-3, 1 | 343 s | 40,168 (9,364) | 142,996 | 191 | 4.6318 mV | 12.514 us | 1.2093 mA |
 
-Loose tolerances (reltol 1e-3 and trtol 7) cut the time points per cycle from about 170 to 46 and the run time to less than half, with the same final code, the same residual, and the settling time 6 ns apart. The print step is not a lever. A run with 25 ns in place of 10 ns took 13,250 points against 13,290, because the clock edges set the steps.
+reltol 1e-3 with trtol 7 cuts the time points per cycle from about 170 to 46 and the run time to less than half, with the same final code, the same residual, and the settling time 6 ns apart, but it stops runs with "Timestep too small" (next section). reltol 1e-3 with trtol left at 1 takes about 89 points per cycle, and with the logic's clock taken off the comparator's clock net it completed nine of ten runs. The print step is not a lever. A run with 25 ns in place of 10 ns took 13,250 points against 13,290, because the clock edges set the steps.
 
-The committed deck keeps the configuration's tolerances all the same, because the loose ones stop runs with "Timestep too small" (next section). SETTLE = 24, which the settling notes explain, adds 80 clock cycles to the run, so a cal run now takes about 10 min at slow_cold on this machine, against 7 min before. The cal bench's time-out is 45 min to leave room for a CI machine with every core busy, where the first circuit's 6 min runs took 15 to 18 min.
+SETTLE = 24, which the settling notes explain, adds 80 clock cycles to the run. The committed deck, at the configuration's tolerances, against the same deck at reltol 1e-3 with the logic's clock through the RC, both with SETTLE 24 and the same load on the machine:
+
+| Run | Committed, reltol 1e-4 | reltol 1e-3, logic clock through RC | Residual and settling time, 1e-4 against 1e-3 |
+|---|---|---|---|
+| tt +20 mV | 667 s | 322 s | 0.6478 / 0.6477 mV, 10.475 / 10.475 us |
+| tt -20 mV | 671 s | 380 s | 5.2057 / 5.2055 mV, 8.498 / 8.498 us |
+| slow_cold +20 mV | 606 s | 343 s | 4.6319 / 4.6318 mV, 12.513 / 12.514 us |
+| slow_cold -20 mV | 692 s | 368 s | 0.2658 / 0.2657 mV, 12.479 / 12.481 us |
+| fast_hot +20 mV | 707 s | 399 s | 0.0791 / 0.0790 mV, 12.495 / 12.496 us |
+| crossing +22.77 mV | 607 s | 387 s | 6.5152 / 6.5149 mV, 10.671 / 10.672 us |
+| crossing -22.91 mV | 612 s | 297 s | 2.2915 / 2.2914 mV, 12.507 / 12.508 us |
+| fast_hot -20 mV | 761 s | 446 s | 6.2380 / 6.2379 mV, 14.471 / 14.469 us |
+
+Every pair ends on the same code. The machine carried five to six busy cores during these runs. The first circuit's deck took 425 s under a lighter load and about 6 min on an idle core, so a run of the committed deck takes near 9 min on an idle core, and the faster deck would have taken near 5 min. Neither reaches the 3 min aimed at. The cal bench's time-out is 45 min, to leave room for a CI machine with every core busy, where the first circuit's 6 min runs took 15 to 18 min.
 
 ## Timestep too small
 
@@ -41,7 +55,7 @@ Every stop below is on a rising CLK edge, at its start or within the first 0.7 n
 
 | Settings (S = 16 deck unless given) | Run | Result |
 |---|---|---|
-| reltol 1e-4, trtol 1 | slow_cold +20 mV, and at S = 24 slow_cold +20 mV and the crossing at +22.77 and -22.91 mV | complete |
+| reltol 1e-4, trtol 1 | slow_cold +20 mV, and at S = 24 tt, slow_cold and fast_hot at +20 and -20 mV and the crossing at +22.77 and -22.91 mV | complete |
 | reltol 1e-3, trtol 1 | slow_cold +20 mV | stopped at 6.20 us |
 | reltol 1e-4, trtol 7 | slow_cold +20 mV | stopped at 1.45 us |
 | reltol 1e-3, trtol 7 | slow_cold +20 mV, tt -20 mV, fast_hot +20 mV | complete |
@@ -50,9 +64,11 @@ Every stop below is on a rising CLK edge, at its start or within the first 0.7 n
 | reltol 1e-3, trtol 7, S = 24 | crossing +22.77 mV | stopped at 7.75 us, in the search |
 | reltol 1e-3 abstol 1e-10, trtol 7, S = 24 | slow_cold +20 mV, tt +20 mV, crossing +22.77 mV | stopped at 1.85, 12.60 and 9.90 us |
 | reltol 1e-3, trtol 7, 2 ns clock edges | slow_cold +20 mV | stopped at 1.65 us |
+| reltol 1e-3, trtol 1, logic clock through 1 kohm and 20 fF, S = 24 | tt, slow_cold and fast_hot at +20 and -20 mV, the crossing at +22.77 and -22.91 mV, mismatch sample 1 at tt +20 mV | complete |
+| same | mismatch sample 2 at tt +20 mV | stopped at 7.90 us, in the search |
 
 Any change to the deck moves the stops about (another edge time, a bridge delay), so one run that completes shows little. A clock made smooth with a tanh of a sine, which has no breakpoints, stopped sooner. With the comparator's CLK gated by COMP_EN in a scratch copy of the netlist outside the project, the tt +20 mV run that had stopped after the fall completed (code 245, residual 0.648 mV), and slow_cold +20 mV completed with and without it. The stops at 6.20, 7.75 and 14.70 us came in the search, though, where COMP_EN changes nothing.
 
 The XSPICE bridge on the clock takes part. The step bench, which has no A device, completed nine runs at reltol 1e-4 with trtol 7 and one at reltol 1e-3. The same step bench at slow_cold with one adc_bridge on CLK, feeding only a d_buffer, stopped at the first rising edge (1.05 us). It stopped in the same way with the bridge on the clock source node and with thresholds at 0.3 and 0.7 of dvdd, while a bridge on COMP or on a constant node ran through. In the cal deck, taking the logic's CLK from CLK through 1 kohm and 20 fF let the runs that had stopped at 1.45 and 6.20 us through, but the crossing run at reltol 1e-3 and trtol 7 stopped again, at 7.9 us. The clock bridge is one trigger, not the whole story.
 
-Loose tolerances are therefore not usable yet, and the committed deck runs at reltol 1e-4 with trtol 1. Two lines would bring the 2.1 times faster run back (`.options reltol=1e-3` before `.tran` and `set xtrtol=7` before `run`) once the stops are understood.
+Only the configuration's tolerances (reltol 1e-4, and trtol 1 as ngspice sets it for XSPICE) have run every case without a stop, here and in the first circuit's CI, so the committed deck keeps them and takes the logic's clock straight from CLK. The faster set needs the cause of the stops found first, and the clock bridge is where to look. Until then a cal run costs about 170 time points per clock cycle.
