@@ -68,7 +68,7 @@ The committed cal deck at each corner of the specification, on the schematic, ru
 | fast_hot | +20 mV | 271 | 0.08 mV | 12.50 us | 1.326 mA |
 | fast_hot | -20 mV | 753 | 6.24 mV | 14.47 us | 1.326 mA |
 
-The mismatch samples were not run at SETTLE 24.
+Mismatch samples 1 and 2 at tt, +20 mV (`--samples 2`), ended at codes 269 and 233 with 4.70 and 0.91 mV, settled 10.50 and 12.48 us after the enable. Samples 3 to 5 and the negative offset were not run at SETTLE 24.
 
 ## DAC carry at the crossing
 

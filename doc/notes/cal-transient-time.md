@@ -55,7 +55,7 @@ Every stop below is on a rising CLK edge, at its start or within the first 0.7 n
 
 | Settings (S = 16 deck unless given) | Run | Result |
 |---|---|---|
-| reltol 1e-4, trtol 1 | slow_cold +20 mV, and at S = 24 tt, slow_cold and fast_hot at +20 and -20 mV and the crossing at +22.77 and -22.91 mV | complete |
+| reltol 1e-4, trtol 1 | slow_cold +20 mV, and at S = 24 tt, slow_cold and fast_hot at +20 and -20 mV, the crossing at +22.77 and -22.91 mV and mismatch samples 1 and 2 at tt +20 mV | complete |
 | reltol 1e-3, trtol 1 | slow_cold +20 mV | stopped at 6.20 us |
 | reltol 1e-4, trtol 7 | slow_cold +20 mV | stopped at 1.45 us |
 | reltol 1e-3, trtol 7 | slow_cold +20 mV, tt -20 mV, fast_hot +20 mV | complete |
