@@ -12,7 +12,7 @@
 xbias AVDD AVSS IREF VCM VBN VBP IBDAC bias
 
 * coarse stage, DAC injected at tap t32
-xcoarse AVDD AVSS DVDD DVSS VINP VINN MIDP MIDN IDACP IDACN
+xcoarse AVDD AVSS DVDD DVSS VINP VINN MIDP MIDN MIDP MIDN IDACP IDACN
 + C0 C8 C16 C24 C32 VCM VBN VBP coarse_stage
 
 * fine stage drives the macro outputs
