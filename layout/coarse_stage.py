@@ -1,0 +1,562 @@
+# Coarse stage of cahpga drawn from the kit's PCells: op-amp, CMFB, strings, switches and drivers.
+
+import os
+import sys
+
+pdk = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[0:0] = [pdk, pdk + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = "build/gds/coarse_stage.gds"
+
+# op-amp core, as in spice/opamp.spice: (finger width, length, fingers)
+TAIL = (4.0, 1.0, 8)
+PAIR = (5.0, 1.5, 2)          # one of four finger groups of each input device
+PAIR_DUMMY = (5.0, 1.5, 1)
+CASN = (5.0, 1.0, 8)
+CASP = (4.0, 0.3, 12)
+LOAD_BP = (8.0, 1.0, 1)
+LOAD_CM = (8.0, 1.0, 3)
+OUT_P = (5.0, 0.5, 24)
+SINK = (4.0, 1.0, 20)
+BIAS_CP = (2.7, 2.0, 1)
+BIAS_CPS = (4.0, 1.0, 1)
+BIAS_CF = (5.0, 1.5, 2)
+BIAS_CS = (4.0, 1.0, 2)
+BIAS_CN = (8.0, 1.0, 1)
+BIAS_CD = (1.6, 2.0, 1)
+START_UP = (0.5, 20.0, 1)
+START_DN = (4.0, 0.5, 1)
+START_SK = (1.0, 1.0, 1)
+MILLER_C = 23.0               # square side of the cmim
+NULL_R = (1.0, 64.25, 4)      # width, segment length, segments: 257 um in all
+
+# CMFB, as in spice/opamp.spice
+CM_TAIL = (4.0, 1.0, 2)
+CM_PAIR = (4.0, 1.0, 4)       # one of two finger groups of xca and of xcb
+CM_LOAD = (8.0, 1.0, 1)       # one of two fingers of xda and of xdb
+CM_SENSE_R = (0.5, 91.0, 40)  # 3640 um in all
+CM_DEGEN_R = (0.5, 91.0, 20)  # 1820 um in all
+CM_SENSE_C = 11.5
+
+# network, as in spice/coarse_stage.spice
+SWITCH_N = (2.0, 0.3, 1)
+SWITCH_P = (4.0, 0.3, 1)
+INV_N = (0.5, 0.13, 1)
+INV_P = (1.0, 0.13, 1)
+NOR_P = (2.0, 0.13, 1)
+LEAD_C = 14.0
+
+# string bars from the input side, bars per segment and bar length
+SEGMENTS = [("32", 1, 147.255), ("24", 1, 221.465), ("16", 3, 165.765),
+            ("8", 5, 188.045), ("0", 7, 194.94), ("o", 17, 187.605)]
+DUMMY_BAR = 187.605
+BAR_W = 0.5
+BAR_PITCH = 1.2               # leaves room for one M2 return between two bars
+
+ly = db.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("coarse_stage")
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
+    "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0),
+}
+LABEL = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
+INDEX = {name: ly.layer(*spec) for name, spec in LAYER.items()}
+LABEL_INDEX = {name: ly.layer(*spec) for name, spec in LABEL.items()}
+METALS = ["M1", "M2", "M3", "M4", "M5"]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(INDEX[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def hline(layer, y, x1, x2, width=0.3):
+    box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vline(layer, x, y1, y2, width=0.3):
+    box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(LABEL_INDEX[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def via(x, y, lower, upper, m2=(0.4, 0.4)):
+    """Via stack from metal lower to metal upper. M2 gets a pad of its own area; the
+    other metals get 0.3 um pads, which the lines that they join carry on."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last):
+        cut = ["V1", "V2", "V3", "V4"][level]
+        box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(first, last + 1):
+        if METALS[level] == "M2":
+            w, h = m2
+        elif first < level < last:
+            w, h = 0.4, 0.4
+        else:
+            w, h = 0.3, 0.3
+        box(METALS[level], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def pcell(name, params, x, y, rotation=0):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    trans = db.DTrans(rotation, False, snap(x), snap(y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def shapes_of(cell, trans, layer):
+    found = []
+    for shape in cell.shapes(ly.layer(*layer)).each():
+        found.append(shape.dbbox().transformed(trans))
+    return found
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+class Mos:
+    """A kit MOS with its gate strap below, drain strap above and source strap in M2 across."""
+
+    def __init__(self, kind, x, y, size, gate_ext=(0.0, 0.0), drain_ext=(0.0, 0.0), source_ext=(0.0, 0.0)):
+        width, length, fingers = size
+        self.kind = kind
+        self.x, self.y = x, y
+        self.wf = width
+        cell, trans = pcell(kind, {"w": um(width * fingers), "l": um(length), "ng": fingers}, x, y)
+        strips = {}
+        for b in shapes_of(cell, trans, (8, 0)):
+            if abs(b.height() - width) < 1e-3:
+                strips[round(b.center().x, 3)] = b
+        self.strips = [strips[k] for k in sorted(strips)]
+        gates = {}
+        for b in shapes_of(cell, trans, (5, 0)):
+            gates[round(b.left, 3)] = b
+        self.gates = [gates[k] for k in sorted(gates)]
+        self.bbox = cell.dbbox().transformed(trans)
+        self.left = self.bbox.left
+        self.right = self.bbox.right
+        self._gate(gate_ext)
+        self._drain(drain_ext)
+        self._source(source_ext)
+
+    def _gate(self, ext):
+        y = self.y
+        centres = [g.center().x for g in self.gates]
+        x1 = min(self.gates[0].left, centres[0] - 0.15) - ext[0]
+        x2 = max(self.gates[-1].right, centres[-1] + 0.15) + ext[1]
+        box("GatPoly", x1, y - 0.66, x2, y - 0.18)
+        for c in centres:
+            box("Cont", c - 0.08, y - 0.53, c + 0.08, y - 0.37)
+        box("M1", min(x1, centres[0] - 0.13), y - 0.6, max(x2, centres[-1] + 0.13), y - 0.3)
+        self.gate_span = (min(x1, centres[0] - 0.13), max(x2, centres[-1] + 0.13))
+        self.gate_y = y - 0.45
+
+    def _drain(self, ext):
+        top_y = self.y + self.wf
+        drains = self.strips[1::2]
+        for s in drains:
+            box("M1", s.left, top_y - 0.1, s.right, top_y + 0.52)
+        x1 = drains[0].left - ext[0]
+        x2 = drains[-1].right + ext[1]
+        if x2 - x1 < 0.6:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - 0.3, middle + 0.3
+        box("M1", x1, top_y + 0.22, x2, top_y + 0.52)
+        self.drain_span = (x1, x2)
+        self.drain_y = top_y + 0.37
+
+    def _source(self, ext):
+        y = self.y + self.wf / 2
+        sources = self.strips[0::2]
+        for s in sources:
+            c = s.center().x
+            box("M1", c - 0.13, y - 0.15, c + 0.13, y + 0.15)
+            box("V1", c - 0.095, y - 0.095, c + 0.095, y + 0.095)
+        x1 = sources[0].center().x - 0.2 - ext[0]
+        x2 = sources[-1].center().x + 0.2 + ext[1]
+        if x2 - x1 < 0.6:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - 0.3, middle + 0.3
+        box("M2", x1, y - 0.15, x2, y + 0.15)
+        self.source_span = (x1, x2)
+        self.source_y = y
+
+    def pin(self, terminal, fraction=0.5, x=None):
+        """A point on M2 of a terminal, at a fraction of its span or at x."""
+        span = {"G": self.gate_span, "D": self.drain_span, "S": self.source_span}[terminal]
+        if x is None:
+            x = snap(span[0] + 0.2 + (span[1] - span[0] - 0.4) * fraction)
+        assert span[0] + 0.14 <= x <= span[1] - 0.14, (terminal, x, span)
+        if terminal == "S":
+            return x, self.source_y
+        y = self.gate_y if terminal == "G" else self.drain_y
+        via(x, y, "M1", "M2")
+        return x, y
+
+
+class Resistor:
+    """A kit rsil of one or more serial segments; ends are the two outer head pads."""
+
+    def __init__(self, x, y, width, length, segments=1, rotation=0, spacing=1.0):
+        params = {"w": um(width), "l": um(length), "NumberOfSegments": segments,
+                  "SegmentSpacing": um(spacing)}
+        cell, trans = pcell("rsil", params, x, y, rotation)
+        pins = shapes_of(cell, trans, (8, 2))
+        joined = shapes_of(cell, trans, (8, 0))
+        # a head pad joined to its neighbour by the PCell is no end of the device
+        ends = []
+        for p in pins:
+            links = [b for b in joined if b.overlaps(p) and b.width() > p.width() + 0.01 and rotation == 0]
+            if not links:
+                ends.append(p)
+        self.ends = sorted(ends, key=lambda b: (b.center().x, b.center().y))
+        self.bbox = cell.dbbox().transformed(trans)
+
+
+class Cap:
+    """A kit cmim; the bottom plate is reached through an M5 tab, the top plate through a TM1 tab."""
+
+    def __init__(self, x, y, side):
+        self.cell, self.trans = pcell("cmim", {"w": um(side), "l": um(side)}, x, y)
+        self.x, self.y, self.side = x, y, side
+
+    def bottom(self, edge, offset):
+        """M4 point below an M5 tab on edge 'W', 'E', 'S' or 'N' at offset along it."""
+        x, y, s = self.x, self.y, self.side
+        if edge in "WE":
+            px = x - 0.6 if edge == "W" else x + s + 0.6
+            tip = px - 1.2 if edge == "W" else px + 1.2
+            py = y + offset
+            box("M5", px, py - 0.3, tip, py + 0.3)
+            via(tip + (0.25 if edge == "W" else -0.25), py, "M4", "M5")
+            return tip + (0.25 if edge == "W" else -0.25), py
+        py = y - 0.6 if edge == "S" else y + s + 0.6
+        tip = py - 1.2 if edge == "S" else py + 1.2
+        px = x + offset
+        box("M5", px - 0.3, py, px + 0.3, tip)
+        via(px, tip + (0.25 if edge == "S" else -0.25), "M4", "M5")
+        return px, tip + (0.25 if edge == "S" else -0.25)
+
+    def top_plate(self, edge, offset):
+        """M4 point below a via stack at the end of a TM1 tab leaving the plate."""
+        x, y, s = self.x, self.y, self.side
+        reach = 3.2
+        if edge in "WE":
+            py = y + offset
+            x1 = x + 1.0 if edge == "W" else x + s - 1.0
+            x2 = x - 0.6 - reach if edge == "W" else x + s + 0.6 + reach
+            box("TM1", x1, py - 0.82, x2, py + 0.82)
+            px = x2 + (0.82 if edge == "W" else -0.82)
+        else:
+            px = x + offset
+            y1 = y + 1.0 if edge == "S" else y + s - 1.0
+            y2 = y - 0.6 - reach if edge == "S" else y + s + 0.6 + reach
+            box("TM1", px - 0.82, y1, px + 0.82, y2)
+            py = y2 + (0.82 if edge == "S" else -0.82)
+        pcell("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, px, py)
+        return px, py
+
+
+def ptap_strip(x1, y1, x2, y2):
+    """Substrate contact strip, 0.6 um of Activ under pSD with a row of contacts."""
+    box("Activ", x1, y1, x2, y2)
+    box("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box("M1", x1, y1, x2, y2)
+    _contacts(x1, y1, x2, y2)
+
+
+def ntap_strip(x1, y1, x2, y2):
+    """Well contact strip, 0.6 um of n+ Activ with a row of contacts; the caller draws the well."""
+    box("Activ", x1, y1, x2, y2)
+    box("M1", x1, y1, x2, y2)
+    _contacts(x1, y1, x2, y2)
+
+
+def _contacts(x1, y1, x2, y2):
+    horizontal = (x2 - x1) >= (y2 - y1)
+    length = (x2 - x1) if horizontal else (y2 - y1)
+    count = max(1, int((length - 0.3) / 0.36) + 1)
+    start = ((x1 if horizontal else y1) + (length - (count - 1) * 0.36) / 2)
+    for i in range(count):
+        c = start + i * 0.36
+        if horizontal:
+            cy = (y1 + y2) / 2
+            box("Cont", c - 0.08, cy - 0.08, c + 0.08, cy + 0.08)
+        else:
+            cx = (x1 + x2) / 2
+            box("Cont", cx - 0.08, c - 0.08, cx + 0.08, c + 0.08)
+
+
+def ring(x1, y1, x2, y2, kind):
+    """A 0.6 um contact ring on the given outline: 'p' for substrate, 'n' for a well."""
+    strip = ptap_strip if kind == "p" else ntap_strip
+    strip(x1, y1, x2, y1 + 0.6)
+    strip(x1, y2 - 0.6, x2, y2)
+    strip(x1, y1 + 0.6, x1 + 0.6, y2 - 0.6)
+    strip(x2 - 0.6, y1 + 0.6, x2, y2 - 0.6)
+    if kind == "n":
+        box("NWell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
+
+
+# ---------------------------------------------------------------------------
+# strings
+# P rows are odd, N rows even, with a dummy bar at each end. Every bar carries its
+# current from left to right. A link runs back on M2 above its bar to the column of
+# its string, climbs in M3 and lands on the next bar's left head in M1.
+
+XL = 130.0                    # left ends of the bars
+YS = 0.0                      # centre of row 0
+COL = {"p": XL - 1.6, "n": XL - 2.8}
+ROWS = 2 + 2 * sum(n for _, n, _ in SEGMENTS)
+
+
+def row_y(j):
+    return YS + j * BAR_PITCH
+
+
+def bar(j, length):
+    r = Resistor(XL + length, row_y(j) - BAR_W / 2, BAR_W, length, rotation=1)
+    left, right = r.ends
+    return left.center(), right.center()
+
+
+def draw_strings():
+    """Returns the tap points (M4 at the string columns) and the string ends by net name."""
+    lengths = [length for _, n, length in SEGMENTS for _ in range(n)]
+    taps = {}
+    boundaries = {}
+    count = 0
+    for tap, n, _ in SEGMENTS:
+        count += n
+        boundaries[count] = tap
+    heads = {}
+    for k, length in enumerate(lengths, start=1):
+        for side, offset in (("p", -1), ("n", 0)):
+            heads[side, k] = bar(2 * k + offset, length)
+    for j in (0, ROWS - 1):
+        left, right = bar(j, DUMMY_BAR)
+        via(left.x, left.y, "M1", "M2")
+        via(right.x, right.y, "M1", "M2")
+        edge = left.y + (-0.6 if j == 0 else 0.6)
+        vline("M2", left.x, left.y, edge)
+        vline("M2", right.x, right.y, edge)
+        hline("M2", edge, left.x, right.x)
+        taps["AVSS" + str(j)] = (left.x, edge)
+    ends = {}
+    for side in ("p", "n"):
+        col = COL[side]
+        for k in range(1, len(lengths) + 1):
+            left, right = heads[side, k]
+            via(right.x, right.y, "M1", "M2")
+            track = right.y + BAR_PITCH / 2
+            vline("M2", right.x, right.y, track)
+            hline("M2", track, right.x, col)
+            via(col, track, "M2", "M3", m2=(0.3, 0.3))
+            if k == len(lengths):
+                ends[side] = (col, track)
+                continue
+            landing = heads[side, k + 1][0]
+            vline("M3", col, track, landing.y)
+            via(col, landing.y, "M1", "M3", m2=(0.5, 0.3))
+            hline("M1", landing.y, col, landing.x)
+            if k in boundaries:
+                taps[side + boundaries[k]] = (col, landing.y)
+        first = heads[side, 1][0]
+        taps["in" + side] = first
+    return taps, ends
+
+
+def trunk(points, y, extra=()):
+    """Joins M2 points to one M4 trunk at y through M3 risers; extra x widens the trunk."""
+    xs = list(extra)
+    for x, py in points:
+        via(x, py, "M2", "M3")
+        vline("M3", x, py, y)
+        via(x, y, "M3", "M4")
+        xs.append(x)
+    middle = (min(xs) + max(xs)) / 2
+    hline("M4", y, min(min(xs), middle - 0.3), max(max(xs), middle + 0.3))
+
+
+def drop(x, y_from, y_to, lower):
+    """M3 line from an M4 point down or up to a point on metal lower."""
+    via(x, y_from, "M3", "M4")
+    vline("M3", x, y_from, y_to)
+    via(x, y_to, lower, "M3")
+
+
+# ---------------------------------------------------------------------------
+# tap switches
+# One row per switch, PMOS in a well on the left and NMOS on the right with their
+# tops aligned. Tap lines arrive in M4 from the string columns and drop in M3 in
+# a channel of their own; gate lines leave in M4 to the driver lines on the left.
+
+SWITCH_ROWS = ["32p", "32n", "24p", "24n", "16p", "16n", "8p", "8n", "0p", "0n", "lp", "ln"]
+ROW_PITCH = 6.0
+YSW = -0.5
+XN = 115.4
+XP = 111.5
+AIN_X = {"p": 107.8, "n": 108.4}
+LINE_X = {}
+for i, name in enumerate(["on32", "off32", "on24", "off24", "on16", "off16", "on8", "off8",
+                          "on0", "off0", "lead", "leadoff"]):
+    LINE_X[name] = 106.8 - 0.6 * i
+JOG_X0 = COL["n"] - 1.8
+
+
+def draw_switches(taps):
+    highest = {}
+    for r, name in enumerate(SWITCH_ROWS):
+        y = YSW + r * ROW_PITCH
+        p = Mos("pmos", XP, y, SWITCH_P, gate_ext=(0.3, 0.3))
+        n = Mos("nmos", XN, y + SWITCH_P[0] - SWITCH_N[0], SWITCH_N, gate_ext=(0.3, 0.3))
+        side = name[-1]
+        tap = name[:-1]
+
+        # tap side: both drains
+        jog = JOG_X0 - 0.6 * r
+        dx, dy = n.pin("D")
+        px, py = p.pin("D")
+        hline("M2", dy, px, jog)
+        if tap == "l":
+            taps["lead" + side + "_row"] = (jog, dy)
+        else:
+            tx, ty = taps[side + tap]
+            hline("M4", ty, jog, tx)
+            via(tx, ty, "M3", "M4")
+            drop(jog, ty, dy, "M2")
+
+        # summing side: both sources to the spine
+        for dev in (p, n):
+            sx, sy = dev.pin("S")
+            hline("M2", sy, AIN_X[side], sx)
+            via(AIN_X[side], sy, "M2", "M3")
+
+        # gates to the driver lines
+        on, off = ("lead", "leadoff") if tap == "l" else ("on" + tap, "off" + tap)
+        for dev, line in ((n, on), (p, off)):
+            gx, gy = dev.pin("G")
+            via(gx, gy, "M2", "M4")
+            hline("M4", gy, LINE_X[line], gx)
+            via(LINE_X[line], gy, "M3", "M4")
+            highest[line] = max(highest.get(line, gy), gy)
+    top_y = YSW + (len(SWITCH_ROWS) - 1) * ROW_PITCH + SWITCH_P[0] + 1.0
+    bottom_y = YSW - 1.1
+    for side in ("p", "n"):
+        vline("M3", AIN_X[side], YSW, top_y - 0.6)
+    # well with its ring around the PMOS column, substrate strip beside the NMOS
+    ring(XP - 1.8, bottom_y - 0.6, XP + 2.2, top_y + 0.6, "n")
+    ptap_strip(XN + 1.7, bottom_y, XN + 2.3, top_y)
+    return highest
+
+
+# ---------------------------------------------------------------------------
+# switch drivers
+# One column per gate: NMOS below, PMOS above in a DVDD well. Every pin drops in
+# M3 to its trunk under the block; the gate lines leave those trunks for the switches.
+
+XD = 131.0
+YD_P = -6.0
+YD_N = -13.0
+TRUNK_Y0 = -16.8
+DRIVER_NETS = ["AVSS", "DVSS", "DVDD", "C0", "C8", "C16", "C24", "C32", "off32", "on32", "off24", "on24",
+               "off16", "on16", "off8", "on8", "off0", "on0", "nor1", "nor2", "leadoff", "lead"]
+# gate input, output, PMOS source, PMOS drain when it differs from the output
+DRIVERS = [("C32", "off32"), ("off32", "on32"), ("C24", "off24"), ("off24", "on24"),
+           ("C16", "off16"), ("off16", "on16"), ("C8", "off8"), ("off8", "on8"),
+           ("C0", "off0"), ("off0", "on0"),
+           ("C0", "leadoff", "DVDD", "nor1"), ("C8", "leadoff", "nor1", "nor2"),
+           ("C16", "leadoff", "nor2", "leadoff"), ("leadoff", "lead")]
+
+
+def trunk_y(net):
+    return TRUNK_Y0 - 0.6 * DRIVER_NETS.index(net)
+
+
+def draw_drivers(highest):
+    pins = {net: [] for net in DRIVER_NETS}
+    x = XD
+    for entry in DRIVERS:
+        gate, out = entry[0], entry[1]
+        nor = len(entry) > 2
+        p_source = entry[2] if nor else "DVDD"
+        p_drain = entry[3] if nor else out
+        p_size = NOR_P if nor else INV_P
+        n = Mos("nmos", x + 0.45, YD_N, INV_N, gate_ext=(1.1, 0.0), drain_ext=(0.0, 1.0))
+        p = Mos("pmos", x + 0.45, YD_P - (p_size[0] - INV_P[0]), p_size, gate_ext=(1.1, 0.0),
+                drain_ext=(0.0, 1.6 if nor else 1.0), source_ext=(0.0, 0.6))
+        pins[gate] += [n.pin("G", x=x), p.pin("G", x=x)]
+        pins["DVSS"].append(n.pin("S", x=x + 0.6))
+        pins[p_source].append(p.pin("S", x=x + 1.2))
+        pins[out].append(n.pin("D", x=x + 1.8))
+        pins[p_drain].append(p.pin("D", x=x + (2.4 if nor else 1.8)))
+        x += 3.2 if nor else 2.6
+    right = x
+    via(XD - 1.3, YD_P, "M1", "M2")
+    pins["DVDD"].append((XD - 1.3, YD_P))
+    via(right + 0.1, YD_N, "M1", "M2")
+    pins["AVSS"].append((right + 0.1, YD_N))
+    for net, points in pins.items():
+        extra = [LINE_X[net]] if net in LINE_X else []
+        trunk(points, trunk_y(net), extra)
+        if net in LINE_X:
+            via(LINE_X[net], trunk_y(net), "M3", "M4")
+            vline("M3", LINE_X[net], trunk_y(net), highest[net])
+    # well around the PMOS row and substrate ring around the NMOS row
+    ring(XD - 1.6, YD_P - 2.6, right + 0.4, YD_P + 2.6, "n")
+    ring(XD - 1.6, YD_N - 1.6, right + 0.4, YD_N + 2.0, "p")
+    return {net: points[0] for net, points in pins.items()}
+
+
+# ---------------------------------------------------------------------------
+# lead capacitors above the left ends of the strings, string ends and inputs
+
+LEAD_Y = 87.0
+BOTTOM_Y = -30.0
+
+
+def draw_network():
+    taps, ends = draw_strings()
+    highest = draw_switches(taps)
+    driver_pins = draw_drivers(highest)
+
+    # lead capacitors: bottom plate on the string end, top plate to its switch
+    cap_p = Cap(XL + 4.0, LEAD_Y, LEAD_C)
+    cap_n = Cap(XL + 24.0, LEAD_Y, LEAD_C)
+    for side, cap, rise in (("p", cap_p, 85.45), ("n", cap_n, 84.8)):
+        ex, ey = ends[side]
+        bx, by = cap.bottom("S", 3.0)
+        vline("M3", ex, ey, rise)
+        via(ex, rise, "M3", "M4")
+        hline("M4", rise, ex, bx)
+        vline("M4", bx, rise, by)
+    jx, jy = taps["leadp_row"]
+    tx, ty = cap_p.top_plate("W", 5.0)
+    hline("M4", ty, jx, tx)
+    drop(jx, ty, jy, "M2")
+    jx, jy = taps["leadn_row"]
+    tx, ty = cap_n.top_plate("N", 5.0)
+    hline("M4", ty, jx, tx)
+    drop(jx, ty, jy, "M2")
+
+    # string inputs leave downwards beside the columns
+    for side, x in (("p", COL["n"] - 0.6), ("n", COL["n"] - 1.2)):
+        head = taps["in" + side]
+        hline("M1", head.y, x, head.x)
+        via(x, head.y, "M1", "M3")
+        vline("M3", x, head.y, BOTTOM_Y)
+    return taps, ends, driver_pins
