@@ -129,14 +129,20 @@ def um(value):
 
 
 class Mos:
-    """A kit MOS with its gate strap below, drain strap above and source strap in M2 across."""
+    """A kit MOS with its gate strap on one side, its drain strap on the other and a source
+    strap in M2 across its middle. A flipped device has its gate on top."""
 
-    def __init__(self, kind, x, y, size, gate_ext=(0.0, 0.0), drain_ext=(0.0, 0.0), source_ext=(0.0, 0.0)):
+    def __init__(self, kind, x, y, size, flip=False, gate_ext=(0.0, 0.0), drain_ext=(0.0, 0.0),
+                 source_ext=(0.0, 0.0)):
         width, length, fingers = size
         self.kind = kind
         self.x, self.y = x, y
         self.wf = width
-        cell, trans = pcell(kind, {"w": um(width * fingers), "l": um(length), "ng": fingers}, x, y)
+        self.sign = -1 if flip else 1
+        params = {"w": um(width * fingers), "l": um(length), "ng": fingers}
+        cell = ly.create_cell(kind, "SG13_dev", params)
+        trans = db.DTrans(0, flip, snap(x), snap(y))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
         strips = {}
         for b in shapes_of(cell, trans, (8, 0)):
             if abs(b.height() - width) < 1e-3:
@@ -153,34 +159,35 @@ class Mos:
         self._drain(drain_ext)
         self._source(source_ext)
 
+    def at(self, offset):
+        return self.y + self.sign * offset
+
     def _gate(self, ext):
-        y = self.y
         centres = [g.center().x for g in self.gates]
         x1 = min(self.gates[0].left, centres[0] - 0.15) - ext[0]
         x2 = max(self.gates[-1].right, centres[-1] + 0.15) + ext[1]
-        box("GatPoly", x1, y - 0.66, x2, y - 0.18)
+        box("GatPoly", x1, self.at(-0.66), x2, self.at(-0.18))
         for c in centres:
-            box("Cont", c - 0.08, y - 0.53, c + 0.08, y - 0.37)
-        box("M1", min(x1, centres[0] - 0.13), y - 0.6, max(x2, centres[-1] + 0.13), y - 0.3)
+            box("Cont", c - 0.08, self.at(-0.53), c + 0.08, self.at(-0.37))
         self.gate_span = (min(x1, centres[0] - 0.13), max(x2, centres[-1] + 0.13))
-        self.gate_y = y - 0.45
+        box("M1", self.gate_span[0], self.at(-0.6), self.gate_span[1], self.at(-0.3))
+        self.gate_y = self.at(-0.45)
 
     def _drain(self, ext):
-        top_y = self.y + self.wf
         drains = self.strips[1::2]
         for s in drains:
-            box("M1", s.left, top_y - 0.1, s.right, top_y + 0.52)
+            box("M1", s.left, self.at(self.wf - 0.1), s.right, self.at(self.wf + 0.52))
         x1 = drains[0].left - ext[0]
         x2 = drains[-1].right + ext[1]
         if x2 - x1 < 0.6:
             middle = (x1 + x2) / 2
             x1, x2 = middle - 0.3, middle + 0.3
-        box("M1", x1, top_y + 0.22, x2, top_y + 0.52)
+        box("M1", x1, self.at(self.wf + 0.22), x2, self.at(self.wf + 0.52))
         self.drain_span = (x1, x2)
-        self.drain_y = top_y + 0.37
+        self.drain_y = self.at(self.wf + 0.37)
 
     def _source(self, ext):
-        y = self.y + self.wf / 2
+        y = self.at(self.wf / 2)
         sources = self.strips[0::2]
         for s in sources:
             c = s.center().x
@@ -200,7 +207,7 @@ class Mos:
         span = {"G": self.gate_span, "D": self.drain_span, "S": self.source_span}[terminal]
         if x is None:
             x = snap(span[0] + 0.2 + (span[1] - span[0] - 0.4) * fraction)
-        assert span[0] + 0.14 <= x <= span[1] - 0.14, (terminal, x, span)
+        assert span[0] + 0.15 <= x <= span[1] - 0.15, (terminal, x, span)
         if terminal == "S":
             return x, self.source_y
         y = self.gate_y if terminal == "G" else self.drain_y
@@ -289,7 +296,8 @@ def ntap_strip(x1, y1, x2, y2):
 def _contacts(x1, y1, x2, y2):
     horizontal = (x2 - x1) >= (y2 - y1)
     length = (x2 - x1) if horizontal else (y2 - y1)
-    count = max(1, int((length - 0.3) / 0.36) + 1)
+    # kept 0.3 um clear of the ends, where a crossing strip brings contacts of its own
+    count = max(1, int((length - 0.76) / 0.36) + 1)
     start = ((x1 if horizontal else y1) + (length - (count - 1) * 0.36) / 2)
     for i in range(count):
         c = start + i * 0.36
@@ -383,10 +391,17 @@ def draw_strings():
 def trunk(points, y, extra=()):
     """Joins M2 points to one M4 trunk at y through M3 risers; extra x widens the trunk."""
     xs = list(extra)
-    for x, py in points:
+    landed = []
+    for x, py in sorted(points):
         via(x, py, "M2", "M3")
         vline("M3", x, py, y)
-        via(x, y, "M3", "M4")
+        near = [v for v in landed if abs(v - x) < 0.6]
+        if near:
+            # risers closer than a via pitch share one via and are bridged in M3
+            hline("M3", y, near[0], x)
+        else:
+            via(x, y, "M3", "M4")
+            landed.append(x)
         xs.append(x)
     middle = (min(xs) + max(xs)) / 2
     hline("M4", y, min(min(xs), middle - 0.3), max(max(xs), middle + 0.3))
@@ -560,3 +575,280 @@ def draw_network():
         via(x, head.y, "M1", "M3")
         vline("M3", x, head.y, BOTTOM_Y)
     return taps, ends, driver_pins
+
+
+# ---------------------------------------------------------------------------
+# op-amp and CMFB
+# Rows from the bottom: VBN sinks and tail, the input pair over two rows (ABBA, then
+# BAAB), NMOS cascodes with the CMFB pair, PMOS cascodes, loads, second stage. The
+# left half carries the P side and the right half mirrors it. Each row reaches the
+# M4 trunks of the bands above and below it; trunks of one net in different bands
+# meet on M3 buses in a channel on the axis, and the outputs run on the outer edges.
+
+CH_LEFT = 41.4
+BUS_NETS = ["AVSS", "tail", "rep", "srca", "dp", "VCASP", "VCASN", "start", "sense", "ap", "CMC",
+            "cref", "an", "dn", "srcb"]
+BUS_X = {net: CH_LEFT + 0.6 + 0.6 * i for i, net in enumerate(BUS_NETS)}
+CH_RIGHT = CH_LEFT + 1.2 + 0.6 * (len(BUS_NETS) - 1)
+AXIS = (CH_LEFT + CH_RIGHT) / 2
+OY = 8.0                      # bottom of the lowest band
+
+
+def mos_width(size):
+    return size[2] * (size[1] + 0.38) + 0.3
+
+
+def row_left(sizes, gap=0.6):
+    """Left x of devices packed from the channel outwards on the left half."""
+    xs, edge = [], CH_LEFT
+    for size in sizes:
+        edge -= mos_width(size)
+        xs.append(edge)
+        edge -= gap
+    return xs
+
+
+def mirror(x, size):
+    return 2 * AXIS - x - mos_width(size)
+
+
+class Band:
+    """Trunk heights between two rows, listed from the top; 'strip' marks a tap strip."""
+
+    def __init__(self, bottom, items):
+        self.y = {}
+        y = bottom + 0.35
+        for item in reversed(items):
+            if item == "strip":
+                y += 0.7
+                self.y[item] = y
+                y += 0.7
+            else:
+                y += 0.3
+                self.y[item] = y
+                y += 0.3
+        self.top = y + 0.35
+        self.points = {item: [] for item in items}
+        self.extra = {item: [] for item in items}
+
+    def add(self, net, point):
+        self.points[net].append(point)
+
+    def draw(self, strip_x=None, strip_kind="p"):
+        for net, points in self.points.items():
+            if net == "strip":
+                continue
+            xs = list(self.extra[net])
+            if net in BUS_X and (points or xs):
+                xs.append(BUS_X[net])
+                via(BUS_X[net], self.y[net], "M3", "M4")
+            trunk(points, self.y[net], xs)
+        if "strip" in self.y:
+            y = self.y["strip"]
+            strip = ptap_strip if strip_kind == "p" else ntap_strip
+            strip(strip_x[0], y - 0.3, strip_x[1], y + 0.3)
+            for x, py in self.points["strip"]:
+                via(x, py, "M2", "M3")
+                vline("M3", x, py, y)
+                via(x, y, "M1", "M3", m2=(0.3, 0.5))
+
+
+def place_row(band_below, flip, entries, wf):
+    """Places one row on the band below it. Each entry is (size, x, kind, nets, fractions);
+    nets maps G, S and D to their nets, and a source goes to the gate side unless
+    nets['Sdrain'] is set. A net given as (name, 'up') or (name, 'down') overrides
+    the side. Pins for the gate side of a flipped row and the drain side of a normal
+    row are returned for the band above."""
+    base = band_below.top + (wf + 0.57 if flip else 0.65)
+    devices, above = [], []
+    for size, x, kind, nets, fractions in entries:
+        dev = Mos(kind, x, base, size, flip=flip)
+        devices.append(dev)
+        for terminal in ("G", "S", "D"):
+            net = nets[terminal]
+            side = None
+            if isinstance(net, tuple):
+                net, side = net
+            point = dev.pin(terminal, fraction=fractions[terminal])
+            if side is None:
+                toward_gate = terminal == "G" or (terminal == "S" and not nets.get("Sdrain"))
+                side = "down" if toward_gate != flip else "up"
+            if side == "down":
+                band_below.add(net, point)
+            else:
+                above.append((net, point))
+    # PMOS neighbours closer than the pSD spacing share one implant
+    pmos = sorted((d for d in devices if d.kind == "pmos"), key=lambda d: d.x)
+    for a, b in zip(pmos, pmos[1:]):
+        if b.strips[0].left - a.strips[-1].right < 1.2:
+            low = max(min(a.y, a.at(a.wf)), min(b.y, b.at(b.wf))) - 0.3
+            high = min(max(a.y, a.at(a.wf)), max(b.y, b.at(b.wf))) + 0.3
+            box("pSD", a.strips[-1].right, low, b.strips[0].left, high)
+    top_edge = base + 0.65 if flip else base + wf + 0.57
+    return top_edge, devices, above
+
+
+def entry(size, x, kind, g, s, d, fractions=(0.9, 0.1, 0.5), source_to_drain=False):
+    nets = {"G": g, "S": s, "D": d, "Sdrain": source_to_drain}
+    return size, x, kind, nets, dict(zip("GSD", fractions))
+
+
+def pair_mirrored(size, x, kind, left_nets, right_nets, fractions=(0.9, 0.1, 0.5), **kw):
+    """One device on the left half and its mirror image on the right half."""
+    return [entry(size, x, kind, *left_nets, fractions, **kw),
+            entry(size, mirror(x, size), kind, *right_nets, fractions, **kw)]
+
+
+def draw_opamp():
+    """Returns the bands, keyed by name, and the x span of the rows."""
+    bands = {}
+    tail_half = (TAIL[0], TAIL[1], TAIL[2] // 2)
+    casn_x, cmp_x = row_left([CASN, CM_PAIR])
+    left_edge = []
+
+    # row A: VBN mirrors
+    b0 = Band(OY, ["VBN", "strip"])
+    tail_x, cta_x, sink_x = row_left([tail_half, CM_TAIL, SINK])
+    cs_x = sink_x - 0.6 - mos_width(BIAS_CS)
+    cps_x = cs_x - 0.6 - mos_width(BIAS_CPS)
+    left_edge.append(cps_x)
+    row = []
+    row += pair_mirrored(tail_half, tail_x, "nmos", ("VBN", "strip", "tail"), ("VBN", "strip", "tail"))
+    row += pair_mirrored(CM_TAIL, cta_x, "nmos", ("VBN", "strip", "srca"), ("VBN", "strip", "srcb"))
+    row += pair_mirrored(SINK, sink_x, "nmos", ("VBN", "strip", "OUTP"), ("VBN", "strip", "OUTN"))
+    row.append(entry(BIAS_CS, cs_x, "nmos", "VBN", "strip", "rep"))
+    row.append(entry(BIAS_CPS, cps_x, "nmos", "VBN", "strip", "VCASP"))
+    top_a, _, above = place_row(b0, False, row, 4.0)
+
+    # row B: input pair, first row A B | B A, dummy fingers at both ends
+    bab = Band(top_a, ["AINP", "AINN", "strip", "tail", "srca", "srcb", "rep", "VCASP", "OUTP", "OUTN"])
+    for net, point in above:
+        bab.add(net, point)
+    b_x, a_x, dummy_x = row_left([PAIR, PAIR, PAIR_DUMMY])
+    row = []
+    row += pair_mirrored(PAIR, b_x, "nmos", ("AINN", "tail", "dn"), ("AINN", "tail", "dn"))
+    row += pair_mirrored(PAIR, a_x, "nmos", ("AINP", "tail", "dp"), ("AINP", "tail", "dp"))
+    row += pair_mirrored(PAIR_DUMMY, dummy_x, "nmos", ("strip", "strip", "strip"),
+                         ("strip", "strip", "strip"))
+    top_b, _, above = place_row(bab, False, row, PAIR[0])
+
+    # row C: input pair, second row B A | A B, flipped so the drains face row B
+    bbc = Band(top_b, ["tail", "dp", "dn", "strip"])
+    for net, point in above:
+        bbc.add(net, point)
+    # shifted outwards by one pitch of M3 so that its drain pins miss those of row B
+    row = []
+    row += pair_mirrored(PAIR, b_x - 1.0, "nmos", ("AINP", "tail", "dp"), ("AINP", "tail", "dp"),
+                         source_to_drain=True)
+    row += pair_mirrored(PAIR, a_x - 1.0, "nmos", ("AINN", "tail", "dn"), ("AINN", "tail", "dn"),
+                         source_to_drain=True)
+    row += pair_mirrored(PAIR_DUMMY, dummy_x - 1.0, "nmos", ("strip", "strip", "strip"),
+                         ("strip", "strip", "strip"), source_to_drain=True)
+    top_c, _, above = place_row(bbc, True, row, PAIR[0])
+
+    # row D: NMOS cascodes, CMFB pair A B | B A, start-up pull-downs, cascode bias
+    bcd = Band(top_c, ["VCASN", "VCM", "OUTP", "OUTN", "start", "sense", "dp", "dn", "rep", "srca",
+                       "srcb", "strip", "AINP", "AINN"])
+    for net, point in above:
+        bcd.add(net, point)
+    cb_x, ca_x, casn_x, sk_x, sd_x, cf_x, cd_x = row_left(
+        [CM_PAIR, CM_PAIR, CASN, START_SK, START_DN, BIAS_CF, BIAS_CD])
+    left_edge.append(cd_x)
+    row = []
+    row += pair_mirrored(CM_PAIR, cb_x, "nmos", ("VCM", "srcb", "cref"), ("VCM", "srcb", "cref"))
+    row += pair_mirrored(CM_PAIR, ca_x, "nmos", ("sense", "srca", "CMC"), ("sense", "srca", "CMC"))
+    row += pair_mirrored(CASN, casn_x, "nmos", ("VCASN", "dp", "ap"), ("VCASN", "dn", "an"))
+    row += pair_mirrored(START_SK, sk_x, "nmos", ("start", "strip", "ap"), ("start", "strip", "an"))
+    row += pair_mirrored(START_DN, sd_x, "nmos", ("OUTP", "strip", "start"), ("OUTN", "strip", "start"))
+    row.append(entry(BIAS_CF, cf_x, "nmos", "VCM", "rep", "AVDD"))
+    row.append(entry(BIAS_CD, cd_x, "nmos", "VCASN", "rep", ("VCASN", "down"), (0.2, 0.5, 0.2)))
+    top_d, _, above = place_row(bcd, False, row, 5.0)
+
+    # row E: PMOS cascodes and their gate bias, flipped so the drains face row D
+    bde = Band(top_d, ["strip", "ap", "an", "start", "CMC", "cref"])
+    for net, point in above:
+        bde.add(("strip" if net == "AVDD" else net), point)
+    cp_x, bp_x = row_left([CASP, BIAS_CP])
+    row = []
+    row += pair_mirrored(CASP, cp_x, "pmos", ("VCASP", "lp", "ap"), ("VCASP", "ln", "an"))
+    row.append(entry(BIAS_CP, bp_x, "pmos", "VCASP", ("strip", "up"), ("VCASP", "up"), (0.2, 0.5, 0.2)))
+    top_e, _, above = place_row(bde, True, row, CASP[0])
+
+    # row F: loads, CMFB loads A B | B A, cascode bias, start-up pull-up; flipped
+    bef = Band(top_e, ["VCASN", "start", "lp", "ln", "VCASP", "strip"])
+    for net, point in above:
+        bef.add(net, point)
+    db_x, da_x, lc_x, lb_x, bn_x = row_left([CM_LOAD, CM_LOAD, LOAD_CM, LOAD_BP, BIAS_CN])
+    row = []
+    row += pair_mirrored(CM_LOAD, db_x, "pmos", ("cref", "strip", ("cref", "up")),
+                         ("cref", "strip", ("cref", "up")), (0.2, 0.5, 0.2))
+    row += pair_mirrored(CM_LOAD, da_x, "pmos", ("CMC", "strip", ("CMC", "up")),
+                         ("CMC", "strip", ("CMC", "up")), (0.2, 0.5, 0.2))
+    row += pair_mirrored(LOAD_CM, lc_x, "pmos", ("CMC", "strip", "lp"), ("CMC", "strip", "ln"))
+    row += pair_mirrored(LOAD_BP, lb_x, "pmos", ("VBP", "strip", "lp"), ("VBP", "strip", "ln"))
+    row.append(entry(BIAS_CN, bn_x, "pmos", "VBP", "strip", "VCASN"))
+    sup_x = mirror(lb_x, LOAD_BP) + mos_width(LOAD_BP) + 0.6
+    row.append(entry(START_UP, sup_x, "pmos", "AVSS", "strip", "start"))
+    top_f, _, above = place_row(bef, True, row, LOAD_BP[0])
+
+    # row G: second stage on the outer edges
+    bfg = Band(top_f, ["ap", "an", "strip", "VBP", "CMC", "cref", "AVSS"])
+    for net, point in above:
+        bfg.add(net, point)
+    out_x = row_left([OUT_P])[0]
+    out_x = min(out_x, left_edge[0])
+    left_edge.append(out_x)
+    row = pair_mirrored(OUT_P, out_x, "pmos", ("ap", "strip", "OUTP"), ("an", "strip", "OUTN"))
+    top_g, _, above = place_row(bfg, False, row, OUT_P[0])
+    bg = Band(top_g, ["OUTP", "OUTN", "strip"])
+    for net, point in above:
+        bg.add(net, point)
+
+    bands.update(b0=b0, bab=bab, bbc=bbc, bcd=bcd, bde=bde, bef=bef, bfg=bfg, bg=bg)
+    x1 = min(left_edge) - 1.4
+    x2 = 2 * AXIS - x1
+    return bands, (x1, x2)
+
+
+def finish_opamp(bands, span):
+    """Draws the trunks, tap ladders, buses and output edges; returns the output edge x."""
+    x1, x2 = span
+    out_x = {"OUTP": x1 - 1.0, "OUTN": x2 + 1.0}
+    for name in ("bab", "bcd", "bg"):
+        for net in ("OUTP", "OUTN"):
+            bands[name].extra[net].append(out_x[net])
+            via(out_x[net], bands[name].y[net], "M3", "M4")
+    for name in ("bab", "bcd"):
+        for net, side in (("AINP", "p"), ("AINN", "n")):
+            bands[name].extra[net].append(AIN_X[side])
+            via(AIN_X[side], bands[name].y[net], "M3", "M4")
+    nmos = ["b0", "bab", "bbc", "bcd"]
+    pmos = ["bde", "bef", "bfg", "bg"]
+    for name in nmos:
+        bands[name].draw((x1, x2), "p")
+    for name in pmos:
+        bands[name].draw((x1, x2), "n")
+
+    # ladders: the strips of each region meet in vertical strips at both ends
+    for names, strip in ((nmos, ptap_strip), (pmos, ntap_strip)):
+        ys = [bands[name].y["strip"] for name in names]
+        for low, high in zip(ys, ys[1:]):
+            strip(x1, low + 0.3, x1 + 0.6, high - 0.3)
+            strip(x2 - 0.6, low + 0.3, x2, high - 0.3)
+    low, high = bands["bde"].y["strip"], bands["bg"].y["strip"]
+    box("NWell", x1 - 0.4, low - 0.7, x2 + 0.4, high + 0.7)
+
+    # buses on the axis
+    levels = {}
+    for name, band in bands.items():
+        for net in BUS_NETS:
+            if net in band.points and (band.points[net] or band.extra[net]):
+                levels.setdefault(net, []).append(band.y[net])
+    strip_y = bands["bcd"].y["strip"]
+    via(BUS_X["AVSS"], strip_y, "M1", "M3")
+    levels["AVSS"].append(strip_y)
+    for net, ys in levels.items():
+        vline("M3", BUS_X[net], min(ys), max(ys))
+    for net in ("OUTP", "OUTN"):
+        vline("M3", out_x[net], bands["bab"].y[net], bands["bg"].y[net])
+    return out_x
