@@ -31,14 +31,15 @@ START_UP = (0.5, 20.0, 1)
 START_DN = (4.0, 0.5, 1)
 START_SK = (1.0, 1.0, 1)
 MILLER_C = 23.0               # square side of the cmim
-NULL_R = (1.0, 64.25, 4)      # width, segment length, segments: 257 um in all
+NULL_R = (1.0, 32.125, 8)     # width, segment length, segments: 257 um in all
 
 # CMFB, as in spice/opamp.spice
 CM_TAIL = (4.0, 1.0, 2)
 CM_PAIR = (4.0, 1.0, 4)       # one of two finger groups of xca and of xcb
 CM_LOAD = (8.0, 1.0, 1)       # one of two fingers of xda and of xdb
-CM_SENSE_R = (0.5, 91.0, 40)  # 3640 um in all
-CM_DEGEN_R = (0.5, 91.0, 20)  # 1820 um in all
+CM_SENSE_R = (0.5, 65.0, 56)  # 3640 um in all
+CM_DEGEN_R = (0.5, 65.0, 28)  # 1820 um in all
+CM_R_PITCH = 1.2              # clears the EXTBlock spacing between segments
 CM_SENSE_C = 11.5
 
 # network, as in spice/coarse_stage.spice
@@ -255,8 +256,10 @@ class Cap:
         tip = py - 1.2 if edge == "S" else py + 1.2
         px = x + offset
         box("M5", px - 0.3, py, px + 0.3, tip)
-        via(px, tip + (0.25 if edge == "S" else -0.25), "M4", "M5")
-        return px, tip + (0.25 if edge == "S" else -0.25)
+        py = tip + (0.25 if edge == "S" else -0.25)
+        via(px, py, "M4", "M5")
+        box("M4", px - 0.2, py - 0.2, px + 0.2, py + 0.2)
+        return px, py
 
     def top_plate(self, edge, offset):
         """M4 point below a via stack at the end of a TM1 tab leaving the plate."""
@@ -591,7 +594,7 @@ BUS_NETS = ["AVSS", "tail", "rep", "srca", "dp", "VCASP", "VCASN", "start", "sen
 BUS_X = {net: CH_LEFT + 0.6 + 0.6 * i for i, net in enumerate(BUS_NETS)}
 CH_RIGHT = CH_LEFT + 1.2 + 0.6 * (len(BUS_NETS) - 1)
 AXIS = (CH_LEFT + CH_RIGHT) / 2
-OY = 8.0                      # bottom of the lowest band
+OY = 7.0                      # puts the input trunks between the switch gate lines
 
 
 def mos_width(size):
@@ -852,3 +855,124 @@ def finish_opamp(bands, span):
     for net in ("OUTP", "OUTN"):
         vline("M3", out_x[net], bands["bab"].y[net], bands["bg"].y[net])
     return out_x
+
+
+# ---------------------------------------------------------------------------
+# compensation and CMFB sense above the op-amp, CMFB resistors above the strings
+
+MILLER_X, MILLER_Y = -3.0, 99.0
+NULL_X, NULL_Y = 22.97, 99.5
+SENSE_X, SENSE_Y = 40.45, (99.5, 114.5)
+CMFB_R_X, CMFB_R_Y = 172.0, 87.5
+LINE_Y = {"OUTP": 155.0, "sense": 155.6, "srca": 156.2, "srcb": 156.8, "OUTN": 157.4}
+
+
+def head_up(point, net, lines_x=None):
+    """From an M1 head up in M3 to the M4 line of its net."""
+    x, y = point.x, point.y
+    via(x, y, "M1", "M3")
+    vline("M3", x, y, LINE_Y[net])
+    via(x, LINE_Y[net], "M3", "M4")
+    return x
+
+
+def draw_passives(bands, out_x):
+    x_mirror = lambda x, width: 2 * AXIS - x - width  # noqa: E731
+    line_x = {net: [] for net in LINE_Y}
+
+    # Miller capacitors on the outer edges, top plates to the first-stage outputs
+    cc_p = Cap(MILLER_X, MILLER_Y, MILLER_C)
+    cc_n = Cap(x_mirror(MILLER_X, MILLER_C), MILLER_Y, MILLER_C)
+    ap = cc_p.top_plate("S", 20.0)
+    an = cc_n.top_plate("S", 3.0)
+    hline("M4", ap[1], ap[0], BUS_X["ap"])
+    hline("M4", an[1], BUS_X["an"], an[0])
+    for net in ("ap", "an"):
+        via(BUS_X[net], ap[1], "M3", "M4")
+        vline("M3", BUS_X[net], bands["bfg"].y[net], ap[1])
+
+    # nulling resistors beside them, both ends at the bottom
+    rz_p = Resistor(NULL_X, NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2], spacing=2.0)
+    rz_n = Resistor(x_mirror(NULL_X, 2.0 * NULL_R[2] - 1.0), NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2],
+                    spacing=2.0)
+    for cap, rz, offset, inner, outer in ((cc_p, rz_p, 22.0, 1, 0), (cc_n, rz_n, 1.0, 0, 1)):
+        bx, by = cap.bottom("N", offset)
+        head = rz.ends[outer].center()
+        hline("M4", by, bx, head.x)
+        via(head.x, head.y, "M1", "M4")
+        vline("M4", head.x, by, head.y)
+        out = rz.ends[inner].center()
+        via(out.x, out.y, "M1", "M4")
+
+    # CMFB sense capacitors between them, top plates to the outputs
+    cs_p = Cap(SENSE_X, SENSE_Y[0], CM_SENSE_C)
+    cs_n = Cap(SENSE_X, SENSE_Y[1], CM_SENSE_C)
+    for cap, edge, rz, inner, net in ((cs_p, "W", rz_p, 1, "OUTP"), (cs_n, "E", rz_n, 0, "OUTN")):
+        tx, ty = cap.top_plate(edge, 6.0)
+        head = rz.ends[inner].center()
+        vline("M4", tx, min(ty, head.y), 134.0)
+        hline("M4", 134.0, tx, out_x[net])
+        via(out_x[net], 134.0, "M3", "M4")
+        bx, by = cap.bottom("S", BUS_X["sense"] - SENSE_X)
+        via(bx, by, "M3", "M4")
+
+    # CMFB resistors: sense from each output, degeneration between the tails
+    x = CMFB_R_X
+    for name, (width, length, segments), ends in (("sense_p", CM_SENSE_R, ("OUTP", "sense")),
+                                                  ("degen", CM_DEGEN_R, ("srca", "srcb")),
+                                                  ("sense_n", CM_SENSE_R, ("sense", "OUTN"))):
+        r = Resistor(x, CMFB_R_Y, width, length, segments, spacing=CM_R_PITCH)
+        for end, net in zip(r.ends, ends):
+            line_x[net].append(head_up(end.center(), net))
+        x += segments * CM_R_PITCH
+    line_x["OUTP"].append(out_x["OUTP"])
+    line_x["OUTN"].append(out_x["OUTN"])
+    for net in ("sense", "srca", "srcb"):
+        line_x[net].append(BUS_X[net])
+    for net, xs in line_x.items():
+        hline("M4", LINE_Y[net], min(xs), max(xs))
+    for net, band in (("OUTP", "bg"), ("OUTN", "bg"), ("sense", "bcd"), ("srca", "bcd"), ("srcb", "bcd")):
+        x0 = out_x[net] if net in out_x else BUS_X[net]
+        vline("M3", x0, bands[band].y[net], LINE_Y[net])
+        via(x0, LINE_Y[net], "M3", "M4")
+
+
+# ---------------------------------------------------------------------------
+
+AVDD_LINK_Y = 70.8            # above the highest switch gate line
+
+
+def main():
+    taps, ends, driver_pins = draw_network()
+    bands, span = draw_opamp()
+    out_x = finish_opamp(bands, span)
+    draw_passives(bands, out_x)
+
+    # the op-amp well and the switch well share AVDD
+    for x in (span[1] - 0.3, XP - 1.5):
+        via(x, AVDD_LINK_Y, "M1", "M4")
+    hline("M4", AVDD_LINK_Y, span[1] - 0.3, XP - 1.5)
+
+    # ports
+    label("M1", "AVDD", span[1] - 0.3, AVDD_LINK_Y)
+    label("M1", "AVSS", span[0] + 0.3, bands["bab"].y["strip"])
+    for net in ("DVDD", "DVSS", "C0", "C8", "C16", "C24", "C32"):
+        label("M4", net, driver_pins[net][0], trunk_y(net))
+    label("M3", "INP", COL["n"] - 0.6, BOTTOM_Y)
+    label("M3", "INN", COL["n"] - 1.2, BOTTOM_Y)
+    label("M3", "FBN", *ends["p"])
+    label("M3", "FBP", *ends["n"])
+    label("M4", "IDACP", *taps["p32"])
+    label("M4", "IDACN", *taps["n32"])
+    label("M3", "OUTP", out_x["OUTP"], bands["bab"].y["OUTP"])
+    label("M3", "OUTN", out_x["OUTN"], bands["bab"].y["OUTN"])
+    for net, band in (("VBN", "b0"), ("VCM", "bcd"), ("VBP", "bfg")):
+        x = min(point[0] for point in bands[band].points[net])
+        label("M4", net, x, bands[band].y[net])
+
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    ly.write(OUT)
+
+
+if __name__ == "__main__":
+    main()

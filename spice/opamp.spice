@@ -7,6 +7,12 @@ xtail tail VBN AVSS AVSS sg13_lv_nmos w=32u l=1u ng=8         $ 8 VBN fingers, 8
 xinp dp INP tail AVSS sg13_lv_nmos w=40u l=1.5u ng=8          $ 60 um2 for 0.5 mV sigma, weak inversion
 xinn dn INN tail AVSS sg13_lv_nmos w=40u l=1.5u ng=8          $ same as xinp
 
+* input-pair dummy fingers, one at each end of both rows of the drawn pair
+xdum1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=5u l=1.5u
+xdum2 AVSS AVSS AVSS AVSS sg13_lv_nmos w=5u l=1.5u
+xdum3 AVSS AVSS AVSS AVSS sg13_lv_nmos w=5u l=1.5u
+xdum4 AVSS AVSS AVSS AVSS sg13_lv_nmos w=5u l=1.5u
+
 * cascodes
 xcnp ap VCASN dp AVSS sg13_lv_nmos w=40u l=1u ng=8            $ gain about 19, low vdsat
 xcnn an VCASN dn AVSS sg13_lv_nmos w=40u l=1u ng=8            $ same as xcnp
