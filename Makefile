@@ -34,3 +34,9 @@ cal-gain7: logic
 
 gain dac psrr noise stability opamp_op startup:
 	$(SIM) $@ --corner $(CORNER) --samples 0
+
+# drawn coarse stage, rebuilt from its script
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/coarse_stage.py

@@ -139,3 +139,17 @@ xamp AVDD AVSS AINP AINN OUTP OUTN VCM VBN VBP opamp
 xnet AVDD AVSS DVDD DVSS INP INN AINP AINN FBP FBN IDACP IDACN
 + C0 C8 C16 C24 C32 coarse_network
 .ends coarse_stage
+
+* Wire-load estimates of the drawn floorplan, 0.1 fF per um of route, for benches that
+* build the stage from coarse_network and the op-amp parts. The extraction replaces them.
+* The other tap lines (t24 to t0) run as long but stay inside coarse_network.
+.subckt coarse_stage_wires AVSS AINP AINN OUTP OUTN FBP FBN IDACP IDACN
+cainp AINP AVSS 30f       $ 300 um: spine, two input trunks, six switch rows
+cainn AINN AVSS 30f       $ 300 um
+coutp OUTP AVSS 46f       $ 460 um: left edge, trunks, Miller and CMFB sense lines
+coutn OUTN AVSS 53f       $ 530 um: right edge, trunks, Miller and CMFB sense lines
+cfbp FBP AVSS 22f         $ 220 um: return over the last bar, lead capacitor line
+cfbn FBN AVSS 20f         $ 200 um
+cidacp IDACP AVSS 17f     $ 165 um: return over the first bar, tap line to the switch
+cidacn IDACN AVSS 17f     $ 165 um
+.ends coarse_stage_wires
