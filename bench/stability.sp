@@ -12,30 +12,25 @@ vcmin cm 0 dc {vdd/2}
 rsrcp cm vinp 100
 rsrcn cm vinn 100
 vclk clk 0 dc 0
-
-* bias, and the DAC at midscale
 vhigh hi 0 dc {dvdd}
 vlow lo 0 dc 0
+
+* Chain one: the coarse stage as signoff supplies it (extracted when drawn), its
+* differential loop broken at the string ends outside the cell; the fine stage
+* from its parts with probes at the op-amp outputs and on its CMFB line.
 xbias avdd 0 iref vcm vbn vbp ibdac bias
 xdac avdd 0 dvdd 0
 + hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo
 + lo lo lo
 + idacp idacn ibdac offset_dac
+xcoarse avdd 0 dvdd 0 vinp vinn midp midn fbp fbn idacp idacn
++ hi lo lo lo lo vcm vbn vbp coarse_stage
+vppc fbp midp dc 0 ac 0
+vpnc fbn midn dc 0 ac 0
+ippc 0 fbp dc 0 ac 0
+ipnc 0 fbn dc 0 ac 0
 
-* coarse stage at 0 dB, probes at the op-amp outputs and on the CMFB line
-xcamp avdd 0 cinp cinn outpc outnc vcm vbn vbp cmcloadc opamp_core
-xccmfb avdd 0 midp midn vcm vbn cmcdrivec opamp_cmfb
-xcnet avdd 0 dvdd 0 vinp vinn cinp cinn midp midn idacp idacn
-+ hi lo lo lo lo coarse_network
-vppc midp outpc dc 0 ac 0
-vpnc midn outnc dc 0 ac 0
-ippc 0 midp dc 0 ac 0
-ipnc 0 midn dc 0 ac 0
-vcmc cmcloadc cmcdrivec dc 0 ac 0
-icmc 0 cmcloadc dc 0 ac 0
-
-* fine stage at 0 dB, same probes
 xfamp avdd 0 finp finn outpf outnf vcm vbn vbp cmcloadf opamp_core
 xfcmfb avdd 0 voutp voutn vcm vbn cmcdrivef opamp_cmfb
 xfnet avdd 0 dvdd 0 midp midn finp finn voutp voutn
@@ -46,11 +41,32 @@ ippf 0 voutp dc 0 ac 0
 ipnf 0 voutn dc 0 ac 0
 vcmf cmcloadf cmcdrivef dc 0 ac 0
 icmf 0 cmcloadf dc 0 ac 0
-
-* comparator and ADC input load
 xcomp avdd 0 voutp voutn clk lo comp vbn vbp comparator
 cloadp voutp 0 1p
 cloadn voutn 0 1p
+
+* Chain two, for the coarse CMFB loop alone: the CMC line has no port on the drawn
+* cell, so this loop is measured on the schematic parts with their wire estimates.
+vcmin2 cm2 0 dc {vdd/2}
+rsrcp2 cm2 vinp2 100
+rsrcn2 cm2 vinn2 100
+xbias2 avdd 0 iref2 vcm2 vbn2 vbp2 ibdac2 bias
+iref2 avdd iref2 dc 10u
+xdac2 avdd 0 dvdd 0
++ hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo
++ lo lo lo
++ idacp2 idacn2 ibdac2 offset_dac
+xcamp2 avdd 0 cinp2 cinn2 midp2 midn2 vcm2 vbn2 vbp2 cmcloadc opamp_core
+xccmfb2 avdd 0 midp2 midn2 vcm2 vbn2 cmcdrivec opamp_cmfb
+xcnet2 avdd 0 dvdd 0 vinp2 vinn2 cinp2 cinn2 midp2 midn2 idacp2 idacn2
++ hi lo lo lo lo coarse_network
+xcwire2 0 cinp2 cinn2 midp2 midn2 midp2 midn2 idacp2 idacn2 coarse_stage_wires
+vcmc cmcloadc cmcdrivec dc 0 ac 0
+icmc 0 cmcloadc dc 0 ac 0
+xfine2 avdd 0 dvdd 0 midp2 midn2 voutp2 voutn2 hi lo lo lo vcm2 vbn2 vbp2 fine_stage
+cloadp2 voutp2 0 1p
+cloadn2 voutn2 0 1p
 
 .control
 op
@@ -60,18 +76,21 @@ let cmf = (v(voutp) + v(voutn))/2 - vcmref
 echo "output common mode against VCM: coarse $&cmc V, fine $&cmf V"
 
 * Each break gets a voltage injection and then a current injection, and
-* Middlebrook's combination of the two gives the loop gain.
-set yp = midp
-set yn = midn
+* Middlebrook's combination of the two gives the loop gain. The x side of a
+* break drives it and the y side is driven through the injected source.
+set xp = midp
+set xn = midn
+set yp = fbp
+set yn = fbn
 set pmname = coarse
 foreach stage c f
 
-  * differential loop, antisymmetric injection at both outputs
+  * differential loop, antisymmetric injection on both sides
   alter vpp$stage acmag = 1
   alter vpn$stage acmag = -1
   ac dec 40 10k 3g
   set vplot = $curplot
-  let tv = -(v(outp$stage) - v(outn$stage))/(v($yp) - v($yn))
+  let tv = -(v($xp) - v($xn))/(v($yp) - v($yn))
   alter vpp$stage acmag = 0
   alter vpn$stage acmag = 0
   alter ipp$stage acmag = 1
@@ -92,7 +111,16 @@ foreach stage c f
   echo "stage $stage differential loop: $&lowdb dB at 10 kHz, crossover $&fdm Hz"
   echo "pm_{$pmname}_deg = $&pm"
 
-  * common-mode loop, broken on the CMFB line
+  set pmname = fine
+  set xp = outpf
+  set xn = outnf
+  set yp = voutp
+  set yn = voutn
+end
+
+* common-mode loops, broken on the CMFB line
+set pmname = coarse
+foreach stage c f
   alter vcm$stage acmag = 1
   ac dec 40 10k 3g
   set vplot = $curplot
@@ -113,9 +141,6 @@ foreach stage c f
   let lowdb = loopdb[0]
   echo "stage $stage common-mode loop: $&lowdb dB at 10 kHz, crossover $&fcm Hz"
   echo "pm_cmfb_{$pmname}_deg = $&pm"
-
-  set yp = voutp
-  set yn = voutn
   set pmname = fine
 end
 .endc
