@@ -428,7 +428,7 @@ ROW_PITCH = 6.0
 YSW = -0.5
 XN = 115.4
 XP = 111.5
-AIN_X = {"p": 107.8, "n": 108.4}
+AIN_X = {"p": 107.5, "n": 108.9}        # apart, to keep the summing nodes decoupled
 LINE_X = {}
 for i, name in enumerate(["on32", "off32", "on24", "off24", "on16", "off16", "on8", "off8",
                           "on0", "off0", "lead", "leadoff"]):
@@ -594,7 +594,7 @@ BUS_NETS = ["AVSS", "tail", "rep", "srca", "dp", "VCASP", "VCASN", "start", "sen
 BUS_X = {net: CH_LEFT + 0.6 + 0.6 * i for i, net in enumerate(BUS_NETS)}
 CH_RIGHT = CH_LEFT + 1.2 + 0.6 * (len(BUS_NETS) - 1)
 AXIS = (CH_LEFT + CH_RIGHT) / 2
-OY = 7.0                      # puts the input trunks between the switch gate lines
+OY = 7.3                      # puts the input trunks between the switch gate lines
 
 
 def mos_width(size):
@@ -724,7 +724,7 @@ def draw_opamp():
     top_a, _, above = place_row(b0, False, row, 4.0)
 
     # row B: input pair, first row A B | B A, dummy fingers at both ends
-    bab = Band(top_a, ["AINP", "AINN", "strip", "tail", "srca", "srcb", "rep", "VCASP", "OUTP", "OUTN"])
+    bab = Band(top_a, ["AINP", "strip", "AINN", "tail", "srca", "srcb", "rep", "VCASP", "OUTP", "OUTN"])
     for net, point in above:
         bab.add(net, point)
     b_x, a_x, dummy_x = row_left([PAIR, PAIR, PAIR_DUMMY])
@@ -751,7 +751,7 @@ def draw_opamp():
 
     # row D: NMOS cascodes, CMFB pair A B | B A, start-up pull-downs, cascode bias
     bcd = Band(top_c, ["VCASN", "VCM", "OUTP", "OUTN", "start", "sense", "dp", "dn", "rep", "srca",
-                       "srcb", "strip", "AINP", "AINN"])
+                       "srcb", "AINP", "strip", "AINN"])
     for net, point in above:
         bcd.add(net, point)
     cb_x, ca_x, casn_x, sk_x, sd_x, cf_x, cd_x = row_left(
@@ -864,7 +864,7 @@ MILLER_X, MILLER_Y = -3.0, 99.0
 NULL_X, NULL_Y = 22.97, 99.5
 SENSE_X, SENSE_Y = 40.45, (99.5, 114.5)
 CMFB_R_X, CMFB_R_Y = 172.0, 87.5
-LINE_Y = {"OUTP": 155.0, "sense": 155.6, "srca": 156.2, "srcb": 156.8, "OUTN": 157.4}
+LINE_Y = {"OUTP": 155.0, "sense": 156.0, "srca": 157.0, "srcb": 158.0, "OUTN": 159.0}
 
 
 def head_up(point, net, lines_x=None):
