@@ -65,7 +65,7 @@ top = ly.create_cell("coarse_stage")
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0),
-    "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0), "TV1": (125, 0),
+    "V1": (19, 0), "V2": (29, 0), "V3": (49, 0), "V4": (66, 0),
 }
 LABEL = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25), "M5": (67, 25), "TM1": (126, 25)}
 INDEX = {name: ly.layer(*spec) for name, spec in LAYER.items()}
@@ -224,13 +224,10 @@ class Resistor:
                   "SegmentSpacing": um(spacing)}
         cell, trans = pcell("rsil", params, x, y, rotation)
         pins = shapes_of(cell, trans, (8, 2))
-        joined = shapes_of(cell, trans, (8, 0))
-        # a head pad joined to its neighbour by the PCell is no end of the device
-        ends = []
-        for p in pins:
-            links = [b for b in joined if b.overlaps(p) and b.width() > p.width() + 0.01 and rotation == 0]
-            if not links:
-                ends.append(p)
+        metal = shapes_of(cell, trans, (8, 0))
+        # a head pad that the PCell joins to the next segment is no end of the device
+        ends = [p for p in pins
+                if not any(b.overlaps(p) and b.width() > p.width() + 0.01 for b in metal)]
         self.ends = sorted(ends, key=lambda b: (b.center().x, b.center().y))
         self.bbox = cell.dbbox().transformed(trans)
 
@@ -326,7 +323,7 @@ def ring(x1, y1, x2, y2, kind):
 # ---------------------------------------------------------------------------
 # strings
 # P rows are odd, N rows even, with a dummy bar at each end. Every bar carries its
-# current from left to right. A link runs back on M2 above its bar to the column of
+# current from left to right. A link runs back on M2 beside its bar to the column of
 # its string, climbs in M3 and lands on the next bar's left head in M1.
 
 XL = 130.0                    # left ends of the bars
@@ -366,7 +363,13 @@ def draw_strings():
         vline("M2", left.x, left.y, edge)
         vline("M2", right.x, right.y, edge)
         hline("M2", edge, left.x, right.x)
-        taps["AVSS" + str(j)] = (left.x, edge)
+
+        # the rail of each dummy sits on a substrate strip beside it
+        strip_y = edge + (-0.3 if j == 0 else 0.3)
+        side = -1 if j == 0 else 1
+        ptap_strip(XL + 40.0, strip_y, XL + 60.0, strip_y + side * 0.6)
+        for x in (XL + 45.0, XL + 55.0):
+            via(x, strip_y, "M1", "M2")
     ends = {}
     for side in ("p", "n"):
         col = COL[side]
