@@ -429,7 +429,7 @@ def drop(x, y_from, y_to, lower):
 SWITCH_ROWS = ["32p", "32n", "24p", "24n", "16p", "16n", "8p", "8n", "0p", "0n", "lp", "ln"]
 ROW_PITCH = 6.0
 YSW = -0.5
-XN = 115.4
+XN = 116.4
 XP = 111.5
 AIN_X = {"p": 107.5, "n": 108.9}        # apart, to keep the summing nodes decoupled
 LINE_X = {}
@@ -479,9 +479,9 @@ def draw_switches(taps):
     bottom_y = YSW - 1.1
     for side in ("p", "n"):
         vline("M3", AIN_X[side], YSW, top_y - 0.6)
-    # well with its ring around the PMOS column, substrate strip beside the NMOS
+    # well with its ring around the PMOS column, substrate ring around the NMOS column
     ring(XP - 1.8, bottom_y - 0.6, XP + 2.2, top_y + 0.6, "n")
-    ptap_strip(XN + 1.7, bottom_y, XN + 2.3, top_y)
+    ring(XN - 1.4, bottom_y - 0.6, XN + 2.3, top_y + 0.6, "p")
     return highest
 
 

@@ -12,7 +12,7 @@ The cell is 357 um by 189 um (67 600 um2 in signoff's figure). From left to righ
 |---|---|---|
 | op-amp | left, x -5 to 97 um, y 7 to 96 um | seven device rows in a p-tap ladder (NMOS) and an n-well ladder (PMOS) |
 | compensation | above the op-amp | Miller capacitors on the outer edges, nulling resistors beside them, CMFB sense capacitors in the middle |
-| switch column | x 100 to 126 um, y -2 to 71 um | gate lines, summing-node spines, one row per switch (PMOS in an AVDD well, NMOS beside a substrate strip), tap-line channel |
+| switch column | x 100 to 126 um, y -3 to 72 um | gate lines, summing-node spines, one row per switch (PMOS in an AVDD well, NMOS in a substrate ring), tap-line channel |
 | strings | x 127 to 352 um, y -2 to 85 um | 70 horizontal rsil bars, P and N alternating, with the two string columns on the left |
 | drivers | under the strings, x 129 to 171 um, y -30 to -3 um | 14 columns of NMOS and DVDD-well PMOS, trunks under them |
 | lead capacitors | above the left end of the strings | 14 um cmim each, next to the string ends |
