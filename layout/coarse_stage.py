@@ -450,8 +450,8 @@ def draw_switches(taps):
 
         # tap side: both drains
         jog = JOG_X0 - 0.6 * r
-        dx, dy = n.pin("D")
-        px, py = p.pin("D")
+        _, dy = n.pin("D")
+        px, _ = p.pin("D")
         hline("M2", dy, px, jog)
         if tap == "l":
             taps["lead" + side + "_row"] = (jog, dy)
@@ -614,8 +614,12 @@ def row_left(sizes, gap=0.6):
     return xs
 
 
+def mirror_x(x, width):
+    return 2 * AXIS - x - width
+
+
 def mirror(x, size):
-    return 2 * AXIS - x - mos_width(size)
+    return mirror_x(x, mos_width(size))
 
 
 class Band:
@@ -709,7 +713,6 @@ def draw_opamp():
     """Returns the bands, keyed by name, and the x span of the rows."""
     bands = {}
     tail_half = (TAIL[0], TAIL[1], TAIL[2] // 2)
-    casn_x, cmp_x = row_left([CASN, CM_PAIR])
     left_edge = []
 
     # row A: VBN mirrors
@@ -870,7 +873,7 @@ CMFB_R_X, CMFB_R_Y = 172.0, 87.5
 LINE_Y = {"OUTP": 155.0, "sense": 156.0, "srca": 157.0, "srcb": 158.0, "OUTN": 159.0}
 
 
-def head_up(point, net, lines_x=None):
+def head_up(point, net):
     """From an M1 head up in M3 to the M4 line of its net."""
     x, y = point.x, point.y
     via(x, y, "M1", "M3")
@@ -880,12 +883,11 @@ def head_up(point, net, lines_x=None):
 
 
 def draw_passives(bands, out_x):
-    x_mirror = lambda x, width: 2 * AXIS - x - width  # noqa: E731
     line_x = {net: [] for net in LINE_Y}
 
     # Miller capacitors on the outer edges, top plates to the first-stage outputs
     cc_p = Cap(MILLER_X, MILLER_Y, MILLER_C)
-    cc_n = Cap(x_mirror(MILLER_X, MILLER_C), MILLER_Y, MILLER_C)
+    cc_n = Cap(mirror_x(MILLER_X, MILLER_C), MILLER_Y, MILLER_C)
     ap = cc_p.top_plate("S", 20.0)
     an = cc_n.top_plate("S", 3.0)
     hline("M4", ap[1], ap[0], BUS_X["ap"])
@@ -896,7 +898,7 @@ def draw_passives(bands, out_x):
 
     # nulling resistors beside them, both ends at the bottom
     rz_p = Resistor(NULL_X, NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2], spacing=2.0)
-    rz_n = Resistor(x_mirror(NULL_X, 2.0 * NULL_R[2] - 1.0), NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2],
+    rz_n = Resistor(mirror_x(NULL_X, 2.0 * NULL_R[2] - 1.0), NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2],
                     spacing=2.0)
     for cap, rz, offset, inner, outer in ((cc_p, rz_p, 22.0, 1, 0), (cc_n, rz_n, 1.0, 0, 1)):
         bx, by = cap.bottom("N", offset)
@@ -921,9 +923,9 @@ def draw_passives(bands, out_x):
 
     # CMFB resistors: sense from each output, degeneration between the tails
     x = CMFB_R_X
-    for name, (width, length, segments), ends in (("sense_p", CM_SENSE_R, ("OUTP", "sense")),
-                                                  ("degen", CM_DEGEN_R, ("srca", "srcb")),
-                                                  ("sense_n", CM_SENSE_R, ("sense", "OUTN"))):
+    for (width, length, segments), ends in ((CM_SENSE_R, ("OUTP", "sense")),
+                                            (CM_DEGEN_R, ("srca", "srcb")),
+                                            (CM_SENSE_R, ("sense", "OUTN"))):
         r = Resistor(x, CMFB_R_Y, width, length, segments, spacing=CM_R_PITCH)
         for end, net in zip(r.ends, ends):
             line_x[net].append(head_up(end.center(), net))
