@@ -50,11 +50,11 @@ The extraction splits every MOS into single fingers and every bent resistor into
 
 ## Results
 
-`signoff run signoff/coarse_stage.toml -j 2` passes: DRC finds no error, LVS matches, the planted fault (the t8 switches taking the other string's tap line, `tests/faults/layout_swapped_tap_lines.patch`) fails LVS, and the bandwidth row is met at all three corners on the extracted stage. The cell's area is 67 592 um2 and its wiring capacitance in the extraction is 4 691 fF.
+`signoff run signoff/coarse_stage.toml -j 2` ends in SIGNOFF PASS: DRC finds no error, LVS matches, the planted fault (the t8 switches taking the other string's tap line, `tests/faults/layout_swapped_tap_lines.patch`) fails LVS, and the bandwidth row is met at all three corners on the extracted stage. The cell's area is 67 592 um2 and its wiring capacitance in the extraction is 4 695 fF.
 
 | Net | Wiring capacitance, extracted | Estimate in `coarse_stage_wires` |
 |---|---|---|
-| AINP, AINN | 45, 44 fF (15 fF of it to AVSS) | 30 fF each |
+| AINP, AINN | 46, 45 fF (17 and 16 fF of it to AVSS) | 30 fF each |
 | OUTP, OUTN | 68, 71 fF | 46, 53 fF |
 | FBP, FBN | 32, 30 fF | 22, 20 fF |
 | IDACP, IDACN | 19, 23 fF | 17 fF each |
@@ -70,6 +70,8 @@ The gain figures come from the gain bench, the extracted ones from that run and 
 
 The error at fast_hot was 0.290 dB with the old 125 ohm and 250 ohm units. The heads of an rsil (18 ohm for 0.5 um) do not follow the sheet resistance over the corners, and they made up 14 % of a 125 ohm unit against under 1 % of a bar, so the input side drifted away from the feedback side. With bars of similar length on both sides the ratio holds at every corner.
 
+The stability bench breaks the coarse differential loop between the op-amp outputs and the string ends (FBP, FBN), outside the cell, so that margin is measured on the extracted stage. The CMC line is no port of the drawn cell, so the coarse CMFB loop is measured on a second chain built from `opamp_core`, `opamp_cmfb` and `coarse_network` with `coarse_stage_wires` beside them. Signoff drops only the `coarse_stage` subcircuit from the deck's copy of `spice/coarse_stage.spice`, so those parts stay reachable from the same file.
+
 The stability and calibration figures come from `signoff sim signoff/cahpga.toml BENCH --corner tt --samples 0`, with `--schematic` for the schematic column and `--at vos=0.02` for the calibration. The two calibration runs ran side by side on the same loaded machine.
 
 | Figure at tt | Schematic | Extracted |
@@ -81,7 +83,7 @@ The stability and calibration figures come from `signoff sim signoff/cahpga.toml
 | cal.residual_mv, +20 mV | 0.67 | 0.72 |
 | cal.settle_us | 7.03 | 7.04 |
 | cal.idd_ma | 1.27 | 1.27 |
-| calibration run, wall time | 446 s | 822 s |
+| calibration run, wall time | 395 s | 720 s |
 
 The calibration run takes 1.8 times as long on the extracted stage. The extraction has one device for every finger (253 MOS against 88 instances in the schematic) and 2 545 coupling capacitors.
 
