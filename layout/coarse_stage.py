@@ -867,8 +867,10 @@ def finish_opamp(bands, span):
 # compensation and CMFB sense above the op-amp, CMFB resistors above the strings
 
 MILLER_X, MILLER_Y = -3.0, 99.0
-NULL_X, NULL_Y = 22.97, 99.5
-SENSE_X, SENSE_Y = 40.45, (99.5, 114.5)
+# sense capacitors centred on the axis; the via stacks of their top-plate tabs land
+# on the inner ends of the nulling resistors, 2.98 um out from a capacitor's edge
+SENSE_X, SENSE_Y = AXIS - CM_SENSE_C / 2, (99.5, 114.5)
+NULL_X, NULL_Y = SENSE_X - 2.98 - 2.0 * (NULL_R[2] - 1) - NULL_R[0] / 2, 99.5
 CMFB_R_X, CMFB_R_Y = 172.0, 87.5
 LINE_Y = {"OUTP": 155.0, "sense": 156.0, "srca": 157.0, "srcb": 158.0, "OUTN": 159.0}
 
