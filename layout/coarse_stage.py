@@ -663,12 +663,13 @@ class Band:
                 via(x, y, "M1", "M3", m2=(0.3, 0.5))
 
 
-def place_row(band_below, flip, entries, wf):
+def place_row(band_below, flip, entries):
     """Places one row on the band below it. Each entry is (size, x, kind, nets, fractions);
     nets maps G, S and D to their nets, and a source goes to the gate side unless
     nets['Sdrain'] is set. A net given as (name, 'up') or (name, 'down') overrides
     the side. Pins for the gate side of a flipped row and the drain side of a normal
     row are returned for the band above."""
+    wf = max(size[0] for size, *_ in entries)
     base = band_below.top + (wf + 0.57 if flip else 0.65)
     devices, above = [], []
     for size, x, kind, nets, fractions in entries:
@@ -727,7 +728,7 @@ def draw_opamp():
     row += pair_mirrored(SINK, sink_x, "nmos", ("VBN", "strip", "OUTP"), ("VBN", "strip", "OUTN"))
     row.append(entry(BIAS_CS, cs_x, "nmos", "VBN", "strip", "rep"))
     row.append(entry(BIAS_CPS, cps_x, "nmos", "VBN", "strip", "VCASP"))
-    top_a, _, above = place_row(b0, False, row, 4.0)
+    top_a, _, above = place_row(b0, False, row)
 
     # row B: input pair, first row A B | B A, dummy fingers at both ends
     bab = Band(top_a, ["AINP", "strip", "AINN", "tail", "srca", "srcb", "rep", "VCASP", "OUTP", "OUTN"])
@@ -739,7 +740,7 @@ def draw_opamp():
     row += pair_mirrored(PAIR, a_x, "nmos", ("AINP", "tail", "dp"), ("AINP", "tail", "dp"))
     row += pair_mirrored(PAIR_DUMMY, dummy_x, "nmos", ("strip", "strip", "strip"),
                          ("strip", "strip", "strip"))
-    top_b, _, above = place_row(bab, False, row, PAIR[0])
+    top_b, _, above = place_row(bab, False, row)
 
     # row C: input pair, second row B A | A B, flipped so the drains face row B
     bbc = Band(top_b, ["tail", "dp", "dn", "strip"])
@@ -753,7 +754,7 @@ def draw_opamp():
                          source_to_drain=True)
     row += pair_mirrored(PAIR_DUMMY, dummy_x - 1.0, "nmos", ("strip", "strip", "strip"),
                          ("strip", "strip", "strip"), source_to_drain=True)
-    top_c, _, above = place_row(bbc, True, row, PAIR[0])
+    top_c, _, above = place_row(bbc, True, row)
 
     # row D: NMOS cascodes, CMFB pair A B | B A, start-up pull-downs, cascode bias
     bcd = Band(top_c, ["VCASN", "VCM", "OUTP", "OUTN", "start", "sense", "dp", "dn", "rep", "srca",
@@ -771,7 +772,7 @@ def draw_opamp():
     row += pair_mirrored(START_DN, sd_x, "nmos", ("OUTP", "strip", "start"), ("OUTN", "strip", "start"))
     row.append(entry(BIAS_CF, cf_x, "nmos", "VCM", "rep", "AVDD"))
     row.append(entry(BIAS_CD, cd_x, "nmos", "VCASN", "rep", ("VCASN", "down"), (0.2, 0.5, 0.2)))
-    top_d, _, above = place_row(bcd, False, row, 5.0)
+    top_d, _, above = place_row(bcd, False, row)
 
     # row E: PMOS cascodes and their gate bias, flipped so the drains face row D
     bde = Band(top_d, ["strip", "ap", "an", "start", "CMC", "cref"])
@@ -781,7 +782,7 @@ def draw_opamp():
     row = []
     row += pair_mirrored(CASP, cp_x, "pmos", ("VCASP", "lp", "ap"), ("VCASP", "ln", "an"))
     row.append(entry(BIAS_CP, bp_x, "pmos", "VCASP", ("strip", "up"), ("VCASP", "up"), (0.2, 0.5, 0.2)))
-    top_e, _, above = place_row(bde, True, row, CASP[0])
+    top_e, _, above = place_row(bde, True, row)
 
     # row F: loads, CMFB loads A B | B A, cascode bias, start-up pull-up; flipped
     bef = Band(top_e, ["VCASN", "start", "lp", "ln", "VCASP", "strip"])
@@ -798,7 +799,7 @@ def draw_opamp():
     row.append(entry(BIAS_CN, bn_x, "pmos", "VBP", "strip", "VCASN"))
     sup_x = mirror(lb_x, LOAD_BP) + mos_width(LOAD_BP) + 0.6
     row.append(entry(START_UP, sup_x, "pmos", "AVSS", "strip", "start"))
-    top_f, _, above = place_row(bef, True, row, LOAD_BP[0])
+    top_f, _, above = place_row(bef, True, row)
 
     # row G: second stage on the outer edges
     bfg = Band(top_f, ["ap", "an", "strip", "VBP", "CMC", "cref", "AVSS"])
@@ -808,7 +809,7 @@ def draw_opamp():
     out_x = min(out_x, left_edge[0])
     left_edge.append(out_x)
     row = pair_mirrored(OUT_P, out_x, "pmos", ("ap", "strip", "OUTP"), ("an", "strip", "OUTN"))
-    top_g, _, above = place_row(bfg, False, row, OUT_P[0])
+    top_g, _, above = place_row(bfg, False, row)
     bg = Band(top_g, ["OUTP", "OUTN", "strip"])
     for net, point in above:
         bg.add(net, point)
@@ -866,30 +867,36 @@ def finish_opamp(bands, span):
 # ---------------------------------------------------------------------------
 # compensation and CMFB sense above the op-amp, CMFB resistors above the strings
 
-MILLER_X, MILLER_Y = -3.0, 99.0
+# heights above the op-amp's top band
+MILLER_X, MILLER_LIFT = -3.0, 3.96
 # sense capacitors centred on the axis; the via stacks of their top-plate tabs land
 # on the inner ends of the nulling resistors, 2.98 um out from a capacitor's edge
-SENSE_X, SENSE_Y = AXIS - CM_SENSE_C / 2, (99.5, 114.5)
-NULL_X, NULL_Y = SENSE_X - 2.98 - 2.0 * (NULL_R[2] - 1) - NULL_R[0] / 2, 99.5
+SENSE_X, SENSE_LIFT = AXIS - CM_SENSE_C / 2, (4.46, 19.46)
+NULL_X, NULL_LIFT = SENSE_X - 2.98 - 2.0 * (NULL_R[2] - 1) - NULL_R[0] / 2, 4.46
+OUT_LINE_LIFT = 38.96
 CMFB_R_X, CMFB_R_Y = 172.0, 87.5
-LINE_Y = {"OUTP": 155.0, "sense": 156.0, "srca": 157.0, "srcb": 158.0, "OUTN": 159.0}
+LINE_NETS = ["OUTP", "sense", "srca", "srcb", "OUTN"]
 
 
-def head_up(point, net):
-    """From an M1 head up in M3 to the M4 line of its net."""
+def head_up(point, y_line):
+    """From an M1 head up in M3 to an M4 line at y_line."""
     x, y = point.x, point.y
     via(x, y, "M1", "M3")
-    vline("M3", x, y, LINE_Y[net])
-    via(x, LINE_Y[net], "M3", "M4")
+    vline("M3", x, y, y_line)
+    via(x, y_line, "M3", "M4")
     return x
 
 
 def draw_passives(bands, out_x):
-    line_x = {net: [] for net in LINE_Y}
+    base = bands["bg"].top
+    tallest = max(CM_SENSE_R[1], CM_DEGEN_R[1])
+    first = max(base + OUT_LINE_LIFT + 2.0, CMFB_R_Y + tallest + 2.5)
+    line_y = {net: first + i for i, net in enumerate(LINE_NETS)}
+    line_x = {net: [] for net in LINE_NETS}
 
     # Miller capacitors on the outer edges, top plates to the first-stage outputs
-    cc_p = Cap(MILLER_X, MILLER_Y, MILLER_C)
-    cc_n = Cap(mirror_x(MILLER_X, MILLER_C), MILLER_Y, MILLER_C)
+    cc_p = Cap(MILLER_X, base + MILLER_LIFT, MILLER_C)
+    cc_n = Cap(mirror_x(MILLER_X, MILLER_C), base + MILLER_LIFT, MILLER_C)
     ap = cc_p.top_plate("S", 20.0)
     an = cc_n.top_plate("S", 3.0)
     hline("M4", ap[1], ap[0], BUS_X["ap"])
@@ -899,8 +906,8 @@ def draw_passives(bands, out_x):
         vline("M3", BUS_X[net], bands["bfg"].y[net], ap[1])
 
     # nulling resistors beside them, both ends at the bottom
-    rz_p = Resistor(NULL_X, NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2], spacing=2.0)
-    rz_n = Resistor(mirror_x(NULL_X, 2.0 * NULL_R[2] - 1.0), NULL_Y, NULL_R[0], NULL_R[1], NULL_R[2],
+    rz_p = Resistor(NULL_X, base + NULL_LIFT, NULL_R[0], NULL_R[1], NULL_R[2], spacing=2.0)
+    rz_n = Resistor(mirror_x(NULL_X, 2.0 * NULL_R[2] - 1.0), base + NULL_LIFT, NULL_R[0], NULL_R[1], NULL_R[2],
                     spacing=2.0)
     for cap, rz, offset, inner, outer in ((cc_p, rz_p, 22.0, 1, 0), (cc_n, rz_n, 1.0, 0, 1)):
         bx, by = cap.bottom("N", offset)
@@ -912,14 +919,15 @@ def draw_passives(bands, out_x):
         via(out.x, out.y, "M1", "M4")
 
     # CMFB sense capacitors between them, top plates to the outputs
-    cs_p = Cap(SENSE_X, SENSE_Y[0], CM_SENSE_C)
-    cs_n = Cap(SENSE_X, SENSE_Y[1], CM_SENSE_C)
+    cs_p = Cap(SENSE_X, base + SENSE_LIFT[0], CM_SENSE_C)
+    cs_n = Cap(SENSE_X, base + SENSE_LIFT[1], CM_SENSE_C)
+    out_line = base + OUT_LINE_LIFT
     for cap, edge, rz, inner, net in ((cs_p, "W", rz_p, 1, "OUTP"), (cs_n, "E", rz_n, 0, "OUTN")):
         tx, ty = cap.top_plate(edge, 6.0)
         head = rz.ends[inner].center()
-        vline("M4", tx, min(ty, head.y), 134.0)
-        hline("M4", 134.0, tx, out_x[net])
-        via(out_x[net], 134.0, "M3", "M4")
+        vline("M4", tx, min(ty, head.y), out_line)
+        hline("M4", out_line, tx, out_x[net])
+        via(out_x[net], out_line, "M3", "M4")
         bx, by = cap.bottom("S", BUS_X["sense"] - SENSE_X)
         via(bx, by, "M3", "M4")
 
@@ -930,18 +938,18 @@ def draw_passives(bands, out_x):
                                             (CM_SENSE_R, ("sense", "OUTN"))):
         r = Resistor(x, CMFB_R_Y, width, length, segments, spacing=CM_R_PITCH)
         for end, net in zip(r.ends, ends):
-            line_x[net].append(head_up(end.center(), net))
+            line_x[net].append(head_up(end.center(), line_y[net]))
         x += segments * CM_R_PITCH
     line_x["OUTP"].append(out_x["OUTP"])
     line_x["OUTN"].append(out_x["OUTN"])
     for net in ("sense", "srca", "srcb"):
         line_x[net].append(BUS_X[net])
     for net, xs in line_x.items():
-        hline("M4", LINE_Y[net], min(xs), max(xs))
+        hline("M4", line_y[net], min(xs), max(xs))
     for net, band in (("OUTP", "bg"), ("OUTN", "bg"), ("sense", "bcd"), ("srca", "bcd"), ("srcb", "bcd")):
         x0 = out_x[net] if net in out_x else BUS_X[net]
-        vline("M3", x0, bands[band].y[net], LINE_Y[net])
-        via(x0, LINE_Y[net], "M3", "M4")
+        vline("M3", x0, bands[band].y[net], line_y[net])
+        via(x0, line_y[net], "M3", "M4")
 
 
 # ---------------------------------------------------------------------------
