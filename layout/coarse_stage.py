@@ -664,16 +664,16 @@ class Band:
 
 
 def place_row(band_below, flip, entries):
-    """Places one row on the band below it. Each entry is (size, x, kind, nets, fractions);
-    nets maps G, S and D to their nets, and a source goes to the gate side unless
-    nets['Sdrain'] is set. A net given as (name, 'up') or (name, 'down') overrides
-    the side. Pins for the gate side of a flipped row and the drain side of a normal
-    row are returned for the band above."""
-    wf = max(size[0] for size, *_ in entries)
+    """Places one row on the band below it. Each entry is (size, x, kind, nets, fractions,
+    options for Mos); nets maps G, S and D to their nets, and a source goes to the gate
+    side unless nets['Sdrain'] is set. A net given as (name, 'up') or (name, 'down')
+    overrides the side. Pins for the gate side of a flipped row and the drain side of a
+    normal row are returned for the band above."""
+    wf = max(e[0][0] for e in entries)
     base = band_below.top + (wf + 0.57 if flip else 0.65)
     devices, above = [], []
-    for size, x, kind, nets, fractions in entries:
-        dev = Mos(kind, x, base, size, flip=flip)
+    for size, x, kind, nets, fractions, options in entries:
+        dev = Mos(kind, x, base, size, flip=flip, **options)
         devices.append(dev)
         for terminal in ("G", "S", "D"):
             net = nets[terminal]
@@ -699,9 +699,9 @@ def place_row(band_below, flip, entries):
     return top_edge, devices, above
 
 
-def entry(size, x, kind, g, s, d, fractions=(0.9, 0.1, 0.5), source_to_drain=False):
+def entry(size, x, kind, g, s, d, fractions=(0.9, 0.1, 0.5), source_to_drain=False, **options):
     nets = {"G": g, "S": s, "D": d, "Sdrain": source_to_drain}
-    return size, x, kind, nets, dict(zip("GSD", fractions))
+    return size, x, kind, nets, dict(zip("GSD", fractions)), options
 
 
 def pair_mirrored(size, x, kind, left_nets, right_nets, fractions=(0.9, 0.1, 0.5), **kw):
