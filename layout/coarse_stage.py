@@ -868,7 +868,7 @@ def finish_opamp(bands, span):
 # compensation and CMFB sense above the op-amp, CMFB resistors above the strings
 
 # heights above the op-amp's top band
-MILLER_X, MILLER_LIFT = -3.0, 3.96
+MILLER_INSET, MILLER_LIFT = 1.92, 3.96      # from the output edge line
 # sense capacitors centred on the axis; the via stacks of their top-plate tabs land
 # on the inner ends of the nulling resistors, 2.98 um out from a capacitor's edge
 SENSE_X, SENSE_LIFT = AXIS - CM_SENSE_C / 2, (4.46, 19.46)
@@ -895,8 +895,9 @@ def draw_passives(bands, out_x):
     line_x = {net: [] for net in LINE_NETS}
 
     # Miller capacitors on the outer edges, top plates to the first-stage outputs
-    cc_p = Cap(MILLER_X, base + MILLER_LIFT, MILLER_C)
-    cc_n = Cap(mirror_x(MILLER_X, MILLER_C), base + MILLER_LIFT, MILLER_C)
+    miller_x = out_x["OUTP"] + MILLER_INSET
+    cc_p = Cap(miller_x, base + MILLER_LIFT, MILLER_C)
+    cc_n = Cap(mirror_x(miller_x, MILLER_C), base + MILLER_LIFT, MILLER_C)
     ap = cc_p.top_plate("S", 20.0)
     an = cc_n.top_plate("S", 3.0)
     hline("M4", ap[1], ap[0], BUS_X["ap"])
