@@ -675,12 +675,19 @@ def place_row(band_below, flip, entries):
     for size, x, kind, nets, fractions, options in entries:
         dev = Mos(kind, x, base, size, flip=flip, **options)
         devices.append(dev)
-        for terminal in ("G", "S", "D"):
+        placed = {}
+        # a fraction given as another terminal's letter puts the pin above that one's
+        for terminal in sorted("GSD", key=lambda t: isinstance(fractions[t], str)):
             net = nets[terminal]
             side = None
             if isinstance(net, tuple):
                 net, side = net
-            point = dev.pin(terminal, fraction=fractions[terminal])
+            where = fractions[terminal]
+            if isinstance(where, str):
+                point = dev.pin(terminal, x=placed[where][0])
+            else:
+                point = dev.pin(terminal, fraction=where)
+            placed[terminal] = point
             if side is None:
                 toward_gate = terminal == "G" or (terminal == "S" and not nets.get("Sdrain"))
                 side = "down" if toward_gate != flip else "up"
