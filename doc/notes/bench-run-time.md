@@ -26,7 +26,7 @@ The error grows quickly once the step limit approaches the hold, because the loc
 
 ## psrr bench
 
-The psrr bench trimmed the code by a 13-step search at each of three input offsets, each step a fresh operating point after a 10 us transient, and took about 4 min a run. The trim now halves from midscale only until the output leaves the rails, takes one more code 8 LSB toward the null, and moves to the code on the line through those two points. The rejection hardly depends on the last code, so the null is not polished further. The 10 us transient is gone, since every operating point now converges through gmin stepping (one of 18 needed source stepping at tt).
+The psrr bench trimmed the code by a 13-step search at each of three input offsets, each step a fresh operating point after a 10 us transient, and took about 4 min a run. The trim now halves from midscale until the output comes off the rails, takes one more code 8 LSB toward the null, and moves to the code on the line through those two points. The rejection hardly depends on the last code, so the null is not polished further. The 10 us transient is gone, since every operating point now converges through gmin stepping (one of 18 needed source stepping at tt).
 
 | Run (schematic) | Time | Codes at 0, +20 and -20 mV | Rejection |
 |---|---|---|---|
