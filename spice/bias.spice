@@ -9,7 +9,7 @@ xcn VBN AVSS cap_cmim w=20u l=20u                             $ 0.6 pF
 
 * PMOS line, held to AVDD
 xsp VBP VBN AVSS AVSS sg13_lv_nmos w=4u l=1u                  $ one VBN finger
-xdp VBP VBP AVDD AVDD sg13_lv_pmos w=8u l=1u                  $ reference finger, 10 uA
+xdp VBP VBP AVDD AVDD sg13_lv_pmos w=16u l=1u                 $ reference finger, 10 uA, low vdsat for the op-amp loads
 xcp AVDD VBP cap_cmim w=20u l=20u                             $ 0.6 pF to AVDD only
 
 * DAC reference current

@@ -20,7 +20,7 @@ xnp pn INP tailn AVSS sg13_lv_nmos w=20u l=1u ng=4     $ 20 um2 for 0.9 mV sigma
 xnn pp INN tailn AVSS sg13_lv_nmos w=20u l=1u ng=4     $ same as xnp
 
 * preamp, PMOS pair, carries the gain where the NMOS pair runs out of headroom
-xtp tailp VBP AVDD AVDD sg13_lv_pmos w=16u l=1u ng=2   $ two VBP fingers, 20 uA
+xtp tailp VBP AVDD AVDD sg13_lv_pmos w=32u l=1u ng=2   $ two VBP fingers, 20 uA
 xpp pn INP tailp AVDD sg13_lv_pmos w=40u l=0.5u ng=8   $ wide and short, low vsg for 0.6 V inputs
 xpn pp INN tailp AVDD sg13_lv_pmos w=40u l=0.5u ng=8   $ same as xpp
 

@@ -8,22 +8,22 @@ xinp dp INP tail AVSS sg13_lv_nmos w=40u l=1.5u ng=8          $ 60 um2 for 0.5 m
 xinn dn INN tail AVSS sg13_lv_nmos w=40u l=1.5u ng=8          $ same as xinp
 
 * cascodes
-xcnp ap VCASN dp AVSS sg13_lv_nmos w=40u l=1u ng=8            $ gain about 19, low vdsat
-xcnn an VCASN dn AVSS sg13_lv_nmos w=40u l=1u ng=8            $ same as xcnp
-xcpp ap VCASP lp AVDD sg13_lv_pmos w=48u l=0.3u ng=12         $ wide and short for 0.14 V vdsat
-xcpn an VCASP ln AVDD sg13_lv_pmos w=48u l=0.3u ng=12         $ same as xcpp
+xcnp ap VCASN dp AVSS sg13_lv_nmos w=80u l=1u ng=16           $ wide for a low vdsat at fast_hot
+xcnn an VCASN dn AVSS sg13_lv_nmos w=80u l=1u ng=16           $ same as xcnp
+xcpp ap VCASP lp AVDD sg13_lv_pmos w=96u l=0.3u ng=24         $ wide and short, 0.15 V vdsat at fast_hot
+xcpn an VCASP ln AVDD sg13_lv_pmos w=96u l=0.3u ng=24         $ same as xcpp
 
 * loads, one finger on VBP and three on the CMFB line
-xlbp lp VBP AVDD AVDD sg13_lv_pmos w=8u l=1u                  $ one VBP finger, 10 uA
-xlbn ln VBP AVDD AVDD sg13_lv_pmos w=8u l=1u                  $ one VBP finger, 10 uA
-xlcp lp CMC AVDD AVDD sg13_lv_pmos w=24u l=1u ng=3            $ three fingers, 30 uA at balance
-xlcn ln CMC AVDD AVDD sg13_lv_pmos w=24u l=1u ng=3            $ three fingers, 30 uA at balance
+xlbp lp VBP AVDD AVDD sg13_lv_pmos w=16u l=1u                 $ one VBP finger, 10 uA
+xlbn ln VBP AVDD AVDD sg13_lv_pmos w=16u l=1u                 $ one VBP finger, 10 uA
+xlcp lp CMC AVDD AVDD sg13_lv_pmos w=24u l=0.5u ng=3          $ three fingers, short to keep the CMC pole high
+xlcn ln CMC AVDD AVDD sg13_lv_pmos w=24u l=0.5u ng=3          $ same as xlcp
 
 * second stage
-xop OUTP ap AVDD AVDD sg13_lv_pmos w=120u l=0.5u ng=24        $ 2.6 mS, vsg 0.5 V keeps ap near 0.7 V
-xon OUTN an AVDD AVDD sg13_lv_pmos w=120u l=0.5u ng=24        $ same as xop
-xsp OUTP VBN AVSS AVSS sg13_lv_nmos w=80u l=1u ng=20          $ 20 VBN fingers, 200 uA
-xsn OUTN VBN AVSS AVSS sg13_lv_nmos w=80u l=1u ng=20          $ 20 VBN fingers, 200 uA
+xop OUTP ap AVDD AVDD sg13_lv_pmos w=108u l=0.5u ng=24        $ 2.6 mS, its vsg splits ap between the cascodes at fast_hot
+xon OUTN an AVDD AVDD sg13_lv_pmos w=108u l=0.5u ng=24        $ same as xop
+xsp OUTP VBN AVSS AVSS sg13_lv_nmos w=96u l=1u ng=24          $ 24 VBN fingers, 240 uA
+xsn OUTN VBN AVSS AVSS sg13_lv_nmos w=96u l=1u ng=24          $ 24 VBN fingers, 240 uA
 
 * Miller compensation
 xccp ap ccp cap_cmim w=23u l=23u                              $ 0.79 pF, GBW near 100 MHz
@@ -31,15 +31,20 @@ xccn an ccn cap_cmim w=23u l=23u                              $ 0.79 pF
 xrzp ccp OUTP AVSS rsil w=1u l=257u                           $ 1.8 kohm, zero near 140 MHz for phase lead
 xrzn ccn OUTN AVSS rsil w=1u l=257u                           $ 1.8 kohm
 
-* PMOS cascode gate
-xbcp VCASP VCASP AVDD AVDD sg13_lv_pmos w=2.7u l=2u           $ vsg 0.77 V leaves 0.29 V on the loads
+* PMOS cascode gate, a cascode replica under an IR drop that sets the load vsd
+* The replica runs at the cascode's current density, so only the drop across
+* xrbp is left for the loads. A bare diode gave the loads 0.33 V at fast_hot and
+* pushed the cascodes into triode.
+xrbp AVDD pcas AVSS rsil w=0.5u l=1543u                       $ 21.6 kohm, 0.23 V on the loads at tt
+xbcp VCASP VCASP pcas AVDD sg13_lv_pmos w=26u l=0.3u ng=6     $ cascode density at 10 uA
 xbcps VCASP VBN AVSS AVSS sg13_lv_nmos w=4u l=1u              $ one VBN finger
 
-* NMOS cascode gate, one diode above a copy of the tail voltage
+* NMOS cascode gate, a cascode replica and an IR drop above a copy of the tail voltage
 xbcf AVDD VCM rep AVSS sg13_lv_nmos w=10u l=1.5u ng=2         $ input-pair density, rep follows the tail
 xbcs rep VBN AVSS AVSS sg13_lv_nmos w=8u l=1u ng=2            $ two VBN fingers, 10 uA each branch
-xbcn VCASN VBP AVDD AVDD sg13_lv_pmos w=8u l=1u               $ one VBP finger
-xbcd VCASN VCASN rep AVSS sg13_lv_nmos w=1.6u l=2u            $ vgs 0.57 V gives the pair 0.2 V of vds
+xbcn VCASN VBP AVDD AVDD sg13_lv_pmos w=16u l=1u              $ one VBP finger
+xbcd VCASN VCASN ncas AVSS sg13_lv_nmos w=25u l=1u ng=5       $ cascode density at 11 uA
+xrbn ncas rep AVSS rsil w=0.5u l=1282u                        $ 18 kohm, 0.21 V on the pair at tt
 
 * start-up
 * With both outputs near AVSS the pair is off and the loads hold ap and an at AVDD,
@@ -65,9 +70,9 @@ xcta srca VBN AVSS AVSS sg13_lv_nmos w=8u l=1u ng=2          $ 2 VBN fingers, 20
 xctb srcb VBN AVSS AVSS sg13_lv_nmos w=8u l=1u ng=2          $ 2 VBN fingers, 20 uA
 xca CMC sense srca AVSS sg13_lv_nmos w=32u l=1u ng=8          $ wide for a low vgs, keeps the tails saturated at slow_cold
 xcb cref VCM srcb AVSS sg13_lv_nmos w=32u l=1u ng=8           $ same as xca
-xrdg srca srcb AVSS rsil w=0.5u l=1820u                       $ 25 kohm, CMFB crossover near 8 MHz
-xda CMC CMC AVDD AVDD sg13_lv_pmos w=16u l=1u ng=2            $ 2 load fingers, mirrors 3:2 into xlc
-xdb cref cref AVDD AVDD sg13_lv_pmos w=16u l=1u ng=2          $ same as xda
+xrdg srca srcb AVSS rsil w=0.5u l=1090u                       $ 15 kohm, CMFB crossover near 10 MHz
+xda CMC CMC AVDD AVDD sg13_lv_pmos w=15.2u l=0.5u ng=2        $ 1:1.58 into xlc, CMFB pair near balance
+xdb cref cref AVDD AVDD sg13_lv_pmos w=15.2u l=0.5u ng=2      $ same as xda
 
 .ends opamp_cmfb
 
