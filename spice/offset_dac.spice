@@ -14,7 +14,7 @@ xswn OUTN selbuf SRC SRC sg13_lv_pmos w=2u l=0.13u ng=1 ; triode, few mV drop
 
 * cascoded MSB unit, 1.1 uA
 .subckt offset_dac_unit AVDD BIASG BIASC OUT
-xsrc node BIASG AVDD AVDD sg13_lv_pmos w=5u l=10u ng=1 ; 50 um2, gm/I 8, 0.25 % match
+xsrc node BIASG AVDD AVDD sg13_lv_pmos w=8.7u l=17.4u ng=1 ; 151 um2 at gm/I 8, 0.15 % match
 xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid parts, low Cgd
 .ends offset_dac_unit
 
@@ -25,7 +25,7 @@ xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid par
 + IDACP IDACN IBDAC
 
 * bias from the IBDAC sink, ten units in one stack
-xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=50u l=10u ng=10 ; ten unit sources
+xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=87u l=17.4u ng=10 ; ten unit sources
 xrefcas biasg biasc refmid AVDD sg13_lv_pmos w=100u l=1u ng=10 ; ten unit cascodes
 xrcas biasg biasc AVSS rsil w=0.5u l=42u b=19 ; 11.4 k, unit source Vsd 0.28 V
 xrlsb biasc IBDAC AVSS rsil w=0.5u l=73u b=9 ; 10 k, splits LSB-path headroom
@@ -68,15 +68,17 @@ xsteert13 DVDD DVSS T13 msb13 IDACP IDACN offset_dac_steer
 xsteert14 DVDD DVSS T14 msb14 IDACP IDACN offset_dac_steer
 
 * sixteenth unit, its cascode split eight ways
-xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=5u l=10u ng=1 ; same as MSB source
-xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid1 mid1 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid2 mid2 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid3 mid3 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid4 mid4 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid5 mid5 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid6 mid6 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid7 lsbsrc biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
+* xmid7 feeds the LSB segment and sits 0.12 V lower in vds than the parts that
+* reach the outputs, so it is drawn 1.4 % wider to carry the same current.
+xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=8.7u l=17.4u ng=1 ; same as MSB source
+xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid1 mid1 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid2 mid2 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid3 mid3 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid4 mid4 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid5 mid5 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid6 mid6 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid7 lsbsrc biasc unit15 AVDD sg13_lv_pmos w=5.74u l=5.66u ng=1 ; 1.4 % wider for its lower vds
 xsteerm0 DVDD DVSS M0 mid0 IDACP IDACN offset_dac_steer
 xsteerm1 DVDD DVSS M1 mid1 IDACP IDACN offset_dac_steer
 xsteerm2 DVDD DVSS M2 mid2 IDACP IDACN offset_dac_steer
@@ -86,14 +88,14 @@ xsteerm5 DVDD DVSS M5 mid5 IDACP IDACN offset_dac_steer
 xsteerm6 DVDD DVSS M6 mid6 IDACP IDACN offset_dac_steer
 
 * LSB segment, eighth middle part split eight ways
-xlsb0 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb1 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb2 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb3 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb4 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb5 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb6 lsb1 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb7 dump IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
+xlsb0 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb1 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb2 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb3 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb4 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb5 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb6 lsb1 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb7 dump IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
 xsteerb2 DVDD DVSS B2 lsb4 IDACP IDACN offset_dac_steer
 xsteerb1 DVDD DVSS B1 lsb2 IDACP IDACN offset_dac_steer
 xsteerb0 DVDD DVSS B0 lsb1 IDACP IDACN offset_dac_steer
