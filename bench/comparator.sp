@@ -80,11 +80,12 @@ if tdntrip > const.tlow
 end
 
 * The first high decision is taken up to one step above the trip point, and the
-* first low one up to one step below it, so their mean needs no correction.
+* first low one up to one step below it, so their mean needs no correction and
+* their difference is the hysteresis plus up to one step.
 meas tran vup find dsrc at = tuptrip
 meas tran vdn find dsrc at = tdntrip
 let offset = abs(vup + vdn)/2
-let hyst = vup - vdn - const.stepmv
+let hyst = vup - vdn
 echo "trip points: $&vup mV rising, $&vdn mV falling"
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hyst"

@@ -51,6 +51,13 @@ xgfn enb CLK fnid AVSS sg13_lv_nmos w=0.3u l=0.13u
 xgfo fnid enl AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u
 xgate clkb enb latchclk AVDD AVSS comparator_nor_strong
 
+* Both preamp outputs dip when the latch fires and jump when it resets, and the
+* preamp pairs carry that to the inputs as common-mode kickback. The latch clock
+* pushes the other way through xkp and xkn, which cut it from 6.3 to 1.8 mV at
+* fast_hot and from 4.4 to 2.3 mV at tt.
+xkp latchclk pp cap_cmim w=3.2u l=3.2u                 $ about 15 fF, near the latch input charge
+xkn latchclk pn cap_cmim w=3.2u l=3.2u                 $ same as xkp
+
 * StrongARM latch, resets high while its clock is low
 xclk tail latchclk AVSS AVSS sg13_lv_nmos w=4u l=0.13u $ clocked tail
 xip xn pp tail AVSS sg13_lv_nmos w=8u l=0.5u ng=2      $ 4 um2, offset divided by the preamp gain
