@@ -28,12 +28,14 @@ xdac avdd 0 dvdd 0
 * coarse stage at 0 dB, the op-amp under test
 xcamp avdd 0 cinp cinn midp midn vcm vbn vbp cmcc opamp_core
 xccmfb avdd 0 midp midn vcm vbn cmcc opamp_cmfb
+xcwire 0 cinp cinn midp midn vcm vbn vbp opamp_wires
 xcnet avdd 0 dvdd 0 vinp vinn cinp cinn midp midn idacp idacn
 + hi lo lo lo lo coarse_network
 
 * fine stage at 0 dB as its load
 xfamp avdd 0 finp finn voutp voutn vcm vbn vbp cmcf opamp_core
 xfcmfb avdd 0 voutp voutn vcm vbn cmcf opamp_cmfb
+xfwire 0 finp finn voutp voutn vcm vbn vbp opamp_wires
 xfnet avdd 0 dvdd 0 midp midn finp finn voutp voutn
 + hi lo lo lo fine_network
 

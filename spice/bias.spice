@@ -15,6 +15,11 @@ xcp AVDD VBP cap_cmim w=20u l=20u                             $ 0.6 pF to AVDD o
 * DAC reference current
 xsd IBDAC VBN AVSS AVSS sg13_lv_nmos w=4.4u l=1u              $ 1.1 VBN fingers, 11 uA
 
+* estimated wire loads, 0.1 fF per um of the planned route
+cwvcm VCM AVSS 4f                                             $ 40 um, divider to its capacitors
+cwvbn VBN AVSS 3f                                             $ 30 um
+cwvbp VBP AVSS 3f                                             $ 30 um
+
 * VCM divider, decoupled to both rails so it stays at AVDD/2
 xru AVDD VCM AVSS rsil w=0.5u l=3500u                         $ 48 kohm
 xrd VCM AVSS AVSS rsil w=0.5u l=3500u                         $ 48 kohm

@@ -21,6 +21,13 @@ xn y a DVSS DVSS sg13_lv_nmos w=0.5u l=0.13u           $ logic size
 
 .subckt comparator AVDD AVSS INP INN CLK EN OUT VBN VBP
 
+* estimated wire loads, 0.1 fF per um of the planned route
+cwinp INP AVSS 3f                                      $ 30 um, pin to both pairs
+cwinn INN AVSS 3f                                      $ 30 um
+cwpp pp AVSS 2.5f                                      $ 25 um, preamp to latch
+cwpn pn AVSS 2.5f                                      $ 25 um
+cwclk latchclk AVSS 2.5f                               $ 25 um, clock gate to latch
+
 * preamp, NMOS pair
 xtn tailn VBN AVSS AVSS sg13_lv_nmos w=12u l=1u ng=3   $ three VBN fingers, 30 uA for the larger pair
 xnp pn INP tailn AVSS sg13_lv_nmos w=30u l=1.5u ng=6   $ 45 um2, 2.3 times the area at the same W/L

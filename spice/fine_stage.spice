@@ -103,6 +103,24 @@ xs0n t0n AINN on0 off0 AVDD AVSS fine_switch
 xlcp AOUTN AINP cap_cmim w=14u l=14u                   $ about the summing-node capacitance
 xlcn AOUTP AINN cap_cmim w=14u l=14u
 
+* estimated wire loads, 0.1 fF per um of the planned route
+cwt6p t6p AVSS 6f                                 $ 60 um, string row to switch column
+cwt4p t4p AVSS 6f                                 $ 60 um
+cwt2p t2p AVSS 6f                                 $ 60 um
+cwt0p t0p AVSS 6f                                 $ 60 um
+cwt6n t6n AVSS 6f                                 $ 60 um
+cwt4n t4n AVSS 6f                                 $ 60 um
+cwt2n t2n AVSS 6f                                 $ 60 um
+cwt0n t0n AVSS 6f                                 $ 60 um
+cwon6 on6 AVSS 4f                                 $ 40 um, driver to both switches
+cwoff6 off6 AVSS 4f                               $ 40 um
+cwon4 on4 AVSS 4f                                 $ 40 um
+cwoff4 off4 AVSS 4f                               $ 40 um
+cwon2 on2 AVSS 4f                                 $ 40 um
+cwoff2 off2 AVSS 4f                               $ 40 um
+cwon0 on0 AVSS 4f                                 $ 40 um
+cwoff0 off0 AVSS 4f                               $ 40 um
+
 * switch drivers
 xd6a F6 off6 DVDD DVSS fine_inv
 xd6b off6 on6 DVDD DVSS fine_inv
@@ -117,5 +135,6 @@ xd0b off0 on0 DVDD DVSS fine_inv
 
 .subckt fine_stage AVDD AVSS DVDD DVSS INP INN OUTP OUTN F0 F2 F4 F6 VCM VBN VBP
 xamp AVDD AVSS AINP AINN OUTP OUTN VCM VBN VBP opamp
+xwire AVSS AINP AINN OUTP OUTN VCM VBN VBP opamp_wires
 xnet AVDD AVSS DVDD DVSS INP INN AINP AINN OUTP OUTN F0 F2 F4 F6 fine_network
 .ends fine_stage

@@ -35,6 +35,40 @@ xcapg AVDD biasg cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
 xcapc AVDD biasc cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
 xcapl AVDD IBDAC cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
 
+* estimated wire loads, 0.1 fF per um of the planned route
+cwbiasg biasg AVSS 20f ; 200 um, across the reference and all sixteen units
+cwbiasc biasc AVSS 20f ; 200 um
+cwibdac IBDAC AVSS 6f ; 60 um, reference to the LSB parts
+cwidacp IDACP AVSS 15f ; 150 um, output bus along the steering pairs
+cwidacn IDACN AVSS 15f ; 150 um
+cwmsb0 msb0 AVSS 4f ; 40 um, unit drain to its steering pair
+cwmsb1 msb1 AVSS 4f ; 40 um
+cwmsb2 msb2 AVSS 4f ; 40 um
+cwmsb3 msb3 AVSS 4f ; 40 um
+cwmsb4 msb4 AVSS 4f ; 40 um
+cwmsb5 msb5 AVSS 4f ; 40 um
+cwmsb6 msb6 AVSS 4f ; 40 um
+cwmsb7 msb7 AVSS 4f ; 40 um
+cwmsb8 msb8 AVSS 4f ; 40 um
+cwmsb9 msb9 AVSS 4f ; 40 um
+cwmsb10 msb10 AVSS 4f ; 40 um
+cwmsb11 msb11 AVSS 4f ; 40 um
+cwmsb12 msb12 AVSS 4f ; 40 um
+cwmsb13 msb13 AVSS 4f ; 40 um
+cwmsb14 msb14 AVSS 4f ; 40 um
+cwunit15 unit15 AVSS 3f ; 30 um, sixteenth source to the middle parts
+cwmid0 mid0 AVSS 3f ; 30 um
+cwmid1 mid1 AVSS 3f ; 30 um
+cwmid2 mid2 AVSS 3f ; 30 um
+cwmid3 mid3 AVSS 3f ; 30 um
+cwmid4 mid4 AVSS 3f ; 30 um
+cwmid5 mid5 AVSS 3f ; 30 um
+cwmid6 mid6 AVSS 3f ; 30 um
+cwlsbsrc lsbsrc AVSS 2f ; 20 um
+cwlsb4 lsb4 AVSS 2f ; 20 um
+cwlsb2 lsb2 AVSS 2f ; 20 um
+cwlsb1 lsb1 AVSS 2f ; 20 um
+
 * MSB segment
 xunit0 AVDD biasg biasc msb0 offset_dac_unit
 xunit1 AVDD biasg biasc msb1 offset_dac_unit

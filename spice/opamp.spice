@@ -80,3 +80,16 @@ xdb cref cref AVDD AVDD sg13_lv_pmos w=15.2u l=0.5u ng=2      $ same as xda
 xcore AVDD AVSS INP INN OUTP OUTN VCM VBN VBP CMC opamp_core
 xcmfb AVDD AVSS OUTP OUTN VCM VBN CMC opamp_cmfb
 .ends opamp
+
+* Estimated wire loads of the op-amp's own routes, 0.1 fF per um of the planned
+* route. The stages place this beside each op-amp in the schematic; it stays out
+* of opamp, opamp_core and opamp_cmfb so that LVS of the drawn cell never sees it.
+.subckt opamp_wires AVSS INP INN OUTP OUTN VCM VBN VBP
+cwinp INP AVSS 4f                                             $ 40 um, switch column to both pair rows
+cwinn INN AVSS 4f                                             $ 40 um
+cwoutp OUTP AVSS 10f                                          $ 100 um, second stage, Miller branch, CMFB sense, string end
+cwoutn OUTN AVSS 10f                                          $ 100 um
+cwvcm VCM AVSS 6f                                             $ 60 um, CMFB reference gate and cascode replica
+cwvbn VBN AVSS 12f                                            $ 120 um, tail, sinks, CMFB tails, replica sinks
+cwvbp VBP AVSS 6f                                             $ 60 um, fixed loads and replica source
+.ends opamp_wires

@@ -29,4 +29,53 @@ xdac AVDD AVSS DVDD DVSS
 * comparator at the chain output
 xcomp AVDD AVSS VOUTP VOUTN CLK COMP_EN COMP VBN VBP comparator
 
+* estimated wire loads of the routes between blocks, 0.1 fF per um of the planned route
+cwmidp MIDP AVSS 15f                                          $ 150 um, coarse outputs to fine inputs
+cwmidn MIDN AVSS 15f                                          $ 150 um
+cwidacp IDACP AVSS 20f                                        $ 200 um, DAC to tap t32
+cwidacn IDACN AVSS 20f                                        $ 200 um
+cwvoutp VOUTP AVSS 15f                                        $ 150 um, fine outputs to comparator and pins
+cwvoutn VOUTN AVSS 15f                                        $ 150 um
+cwvcm VCM AVSS 30f                                            $ 300 um, bias to both op-amps
+cwvbn VBN AVSS 40f                                            $ 400 um, bias to both op-amps and comparator
+cwvbp VBP AVSS 40f                                            $ 400 um
+cwibdac IBDAC AVSS 15f                                        $ 150 um, bias to DAC
+cwclk CLK AVSS 10f                                            $ 100 um, pin to comparator
+cwcomp COMP AVSS 15f                                          $ 150 um, comparator to logic
+cwcompen COMP_EN AVSS 15f                                     $ 150 um, logic to comparator
+cwt0 T0 AVSS 20f                                            $ 200 um
+cwt1 T1 AVSS 20f                                            $ 200 um
+cwt2 T2 AVSS 20f                                            $ 200 um
+cwt3 T3 AVSS 20f                                            $ 200 um
+cwt4 T4 AVSS 20f                                            $ 200 um
+cwt5 T5 AVSS 20f                                            $ 200 um
+cwt6 T6 AVSS 20f                                            $ 200 um
+cwt7 T7 AVSS 20f                                            $ 200 um
+cwt8 T8 AVSS 20f                                            $ 200 um
+cwt9 T9 AVSS 20f                                            $ 200 um
+cwt10 T10 AVSS 20f                                            $ 200 um
+cwt11 T11 AVSS 20f                                            $ 200 um
+cwt12 T12 AVSS 20f                                            $ 200 um
+cwt13 T13 AVSS 20f                                            $ 200 um
+cwt14 T14 AVSS 20f                                            $ 200 um
+cwm0 M0 AVSS 20f                                             $ 200 um
+cwm1 M1 AVSS 20f                                             $ 200 um
+cwm2 M2 AVSS 20f                                             $ 200 um
+cwm3 M3 AVSS 20f                                             $ 200 um
+cwm4 M4 AVSS 20f                                             $ 200 um
+cwm5 M5 AVSS 20f                                             $ 200 um
+cwm6 M6 AVSS 20f                                             $ 200 um
+cwb0 B0 AVSS 20f                                             $ 200 um
+cwb1 B1 AVSS 20f                                             $ 200 um
+cwb2 B2 AVSS 20f                                             $ 200 um
+cwc0 C0 AVSS 15f                                            $ 150 um
+cwc8 C8 AVSS 15f                                            $ 150 um
+cwc16 C16 AVSS 15f                                            $ 150 um
+cwc24 C24 AVSS 15f                                            $ 150 um
+cwc32 C32 AVSS 15f                                            $ 150 um
+cwf0 F0 AVSS 10f                                             $ 100 um
+cwf2 F2 AVSS 10f                                             $ 100 um
+cwf4 F4 AVSS 10f                                             $ 100 um
+cwf6 F6 AVSS 10f                                             $ 100 um
+
 .ends pga_core
