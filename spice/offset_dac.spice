@@ -14,7 +14,7 @@ xswn OUTN selbuf SRC SRC sg13_lv_pmos w=2u l=0.13u ng=1 ; triode, few mV drop
 
 * cascoded MSB unit, 1.1 uA
 .subckt offset_dac_unit AVDD BIASG BIASC OUT
-xsrc node BIASG AVDD AVDD sg13_lv_pmos w=8.7u l=17.4u ng=1 ; 151 um2 at gm/I 8, 0.15 % match
+xsrc node BIASG AVDD AVDD sg13_lv_pmos w=12.25u l=24.5u ng=1 ; 300 um2 at gm/I 8, 0.12 % match
 xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid parts, low Cgd
 .ends offset_dac_unit
 
@@ -25,7 +25,7 @@ xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid par
 + IDACP IDACN IBDAC
 
 * bias from the IBDAC sink, ten units in one stack
-xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=87u l=17.4u ng=10 ; ten unit sources
+xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=122.5u l=24.5u ng=10 ; ten unit sources
 xrefcas biasg biasc refmid AVDD sg13_lv_pmos w=100u l=1u ng=10 ; ten unit cascodes
 xrcas biasg biasc AVSS rsil w=0.5u l=42u b=19 ; 11.4 k, unit source Vsd 0.28 V
 xrlsb biasc IBDAC AVSS rsil w=0.5u l=73u b=9 ; 10 k, splits LSB-path headroom
@@ -104,7 +104,7 @@ xsteert14 DVDD DVSS T14 msb14 IDACP IDACN offset_dac_steer
 * sixteenth unit, its cascode split eight ways
 * xmid7 feeds the LSB segment and sits 0.12 V lower in vds than the parts that
 * reach the outputs, so it is drawn 1.4 % wider to carry the same current.
-xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=8.7u l=17.4u ng=1 ; same as MSB source
+xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=12.25u l=24.5u ng=1 ; same as MSB source
 xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
 xmid1 mid1 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
 xmid2 mid2 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
