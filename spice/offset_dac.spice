@@ -14,7 +14,7 @@ xswn OUTN selbuf SRC SRC sg13_lv_pmos w=2u l=0.13u ng=1 ; triode, few mV drop
 
 * cascoded MSB unit, 1.1 uA
 .subckt offset_dac_unit AVDD BIASG BIASC OUT
-xsrc node BIASG AVDD AVDD sg13_lv_pmos w=5u l=10u ng=1 ; 50 um2, gm/I 8, 0.25 % match
+xsrc node BIASG AVDD AVDD sg13_lv_pmos w=12.25u l=24.5u ng=1 ; 300 um2 at gm/I 8, 0.12 % match
 xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid parts, low Cgd
 .ends offset_dac_unit
 
@@ -25,7 +25,7 @@ xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid par
 + IDACP IDACN IBDAC
 
 * bias from the IBDAC sink, ten units in one stack
-xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=50u l=10u ng=10 ; ten unit sources
+xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=122.5u l=24.5u ng=10 ; ten unit sources
 xrefcas biasg biasc refmid AVDD sg13_lv_pmos w=100u l=1u ng=10 ; ten unit cascodes
 xrcas biasg biasc AVSS rsil w=0.5u l=42u b=19 ; 11.4 k, unit source Vsd 0.28 V
 xrlsb biasc IBDAC AVSS rsil w=0.5u l=73u b=9 ; 10 k, splits LSB-path headroom
@@ -34,6 +34,40 @@ xrlsb biasc IBDAC AVSS rsil w=0.5u l=73u b=9 ; 10 k, splits LSB-path headroom
 xcapg AVDD biasg cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
 xcapc AVDD biasc cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
 xcapl AVDD IBDAC cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
+
+* estimated wire loads, 0.1 fF per um of the planned route
+cwbiasg biasg AVSS 20f ; 200 um, across the reference and all sixteen units
+cwbiasc biasc AVSS 20f ; 200 um
+cwibdac IBDAC AVSS 6f ; 60 um, reference to the LSB parts
+cwidacp IDACP AVSS 15f ; 150 um, output bus along the steering pairs
+cwidacn IDACN AVSS 15f ; 150 um
+cwmsb0 msb0 AVSS 4f ; 40 um, unit drain to its steering pair
+cwmsb1 msb1 AVSS 4f ; 40 um
+cwmsb2 msb2 AVSS 4f ; 40 um
+cwmsb3 msb3 AVSS 4f ; 40 um
+cwmsb4 msb4 AVSS 4f ; 40 um
+cwmsb5 msb5 AVSS 4f ; 40 um
+cwmsb6 msb6 AVSS 4f ; 40 um
+cwmsb7 msb7 AVSS 4f ; 40 um
+cwmsb8 msb8 AVSS 4f ; 40 um
+cwmsb9 msb9 AVSS 4f ; 40 um
+cwmsb10 msb10 AVSS 4f ; 40 um
+cwmsb11 msb11 AVSS 4f ; 40 um
+cwmsb12 msb12 AVSS 4f ; 40 um
+cwmsb13 msb13 AVSS 4f ; 40 um
+cwmsb14 msb14 AVSS 4f ; 40 um
+cwunit15 unit15 AVSS 3f ; 30 um, sixteenth source to the middle parts
+cwmid0 mid0 AVSS 3f ; 30 um
+cwmid1 mid1 AVSS 3f ; 30 um
+cwmid2 mid2 AVSS 3f ; 30 um
+cwmid3 mid3 AVSS 3f ; 30 um
+cwmid4 mid4 AVSS 3f ; 30 um
+cwmid5 mid5 AVSS 3f ; 30 um
+cwmid6 mid6 AVSS 3f ; 30 um
+cwlsbsrc lsbsrc AVSS 2f ; 20 um
+cwlsb4 lsb4 AVSS 2f ; 20 um
+cwlsb2 lsb2 AVSS 2f ; 20 um
+cwlsb1 lsb1 AVSS 2f ; 20 um
 
 * MSB segment
 xunit0 AVDD biasg biasc msb0 offset_dac_unit
@@ -68,15 +102,17 @@ xsteert13 DVDD DVSS T13 msb13 IDACP IDACN offset_dac_steer
 xsteert14 DVDD DVSS T14 msb14 IDACP IDACN offset_dac_steer
 
 * sixteenth unit, its cascode split eight ways
-xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=5u l=10u ng=1 ; same as MSB source
-xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid1 mid1 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid2 mid2 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid3 mid3 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid4 mid4 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid5 mid5 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid6 mid6 biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
-xmid7 lsbsrc biasc unit15 AVDD sg13_lv_pmos w=4u l=4u ng=1 ; one cascode finger, 16 um2
+* xmid7 feeds the LSB segment and sits 0.12 V lower in vds than the parts that
+* reach the outputs, so it is drawn 1.4 % wider to carry the same current.
+xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=12.25u l=24.5u ng=1 ; same as MSB source
+xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid1 mid1 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid2 mid2 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid3 mid3 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid4 mid4 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid5 mid5 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid6 mid6 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
+xmid7 lsbsrc biasc unit15 AVDD sg13_lv_pmos w=5.74u l=5.66u ng=1 ; 1.4 % wider for its lower vds
 xsteerm0 DVDD DVSS M0 mid0 IDACP IDACN offset_dac_steer
 xsteerm1 DVDD DVSS M1 mid1 IDACP IDACN offset_dac_steer
 xsteerm2 DVDD DVSS M2 mid2 IDACP IDACN offset_dac_steer
@@ -86,14 +122,14 @@ xsteerm5 DVDD DVSS M5 mid5 IDACP IDACN offset_dac_steer
 xsteerm6 DVDD DVSS M6 mid6 IDACP IDACN offset_dac_steer
 
 * LSB segment, eighth middle part split eight ways
-xlsb0 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb1 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb2 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb3 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb4 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb5 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb6 lsb1 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
-xlsb7 dump IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; same as mid part
+xlsb0 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb1 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb2 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb3 lsb4 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb4 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb5 lsb2 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb6 lsb1 IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
+xlsb7 dump IBDAC lsbsrc AVDD sg13_lv_pmos w=4u l=4u ng=1 ; LSB part, 16 um2
 xsteerb2 DVDD DVSS B2 lsb4 IDACP IDACN offset_dac_steer
 xsteerb1 DVDD DVSS B1 lsb2 IDACP IDACN offset_dac_steer
 xsteerb0 DVDD DVSS B0 lsb1 IDACP IDACN offset_dac_steer
