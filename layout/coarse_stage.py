@@ -15,30 +15,32 @@ OUT = "build/gds/coarse_stage.gds"
 TAIL = (4.0, 1.0, 8)
 PAIR = (5.0, 1.5, 2)          # one of four finger groups of each input device
 PAIR_DUMMY = (5.0, 1.5, 1)
-CASN = (5.0, 1.0, 8)
-CASP = (4.0, 0.3, 12)
-LOAD_BP = (8.0, 1.0, 1)
-LOAD_CM = (8.0, 1.0, 3)
-OUT_P = (5.0, 0.5, 24)
-SINK = (4.0, 1.0, 20)
-BIAS_CP = (2.7, 2.0, 1)
+CASN = (5.0, 1.0, 16)
+CASP = (4.0, 0.3, 24)
+LOAD_BP = (16.0, 1.0, 1)
+LOAD_CM = (8.0, 0.5, 3)
+OUT_P = (4.5, 0.5, 24)
+SINK = (4.0, 1.0, 24)
+BIAS_CP = (5.2, 0.3, 5)       # 26 um in five fingers, on the 5 nm grid
 BIAS_CPS = (4.0, 1.0, 1)
 BIAS_CF = (5.0, 1.5, 2)
 BIAS_CS = (4.0, 1.0, 2)
-BIAS_CN = (8.0, 1.0, 1)
-BIAS_CD = (1.6, 2.0, 1)
+BIAS_CN = (16.0, 1.0, 1)
+BIAS_CD = (5.0, 1.0, 5)
+BIAS_RP = (0.5, 77.15, 20)    # 1543 um in all
+BIAS_RN = (0.5, 64.1, 20)     # 1282 um in all
 START_UP = (0.5, 20.0, 1)
 START_DN = (4.0, 0.5, 1)
 START_SK = (1.0, 1.0, 1)
 MILLER_C = 23.0               # square side of the cmim
-NULL_R = (1.0, 32.125, 8)     # width, segment length, segments: 257 um in all
+NULL_R = (1.0, 46.375, 8)     # width, segment length, segments: 371 um in all
 
 # CMFB, as in spice/opamp.spice
 CM_TAIL = (4.0, 1.0, 2)
 CM_PAIR = (4.0, 1.0, 4)       # one of two finger groups of xca and of xcb
-CM_LOAD = (8.0, 1.0, 1)       # one of two fingers of xda and of xdb
-CM_SENSE_R = (0.5, 65.0, 56)  # 3640 um in all
-CM_DEGEN_R = (0.5, 65.0, 28)  # 1820 um in all
+CM_LOAD = (7.6, 0.5, 1)       # one of two fingers of xda and of xdb
+CM_SENSE_R = (0.5, 91.0, 40)  # 3640 um in all
+CM_DEGEN_R = (0.5, 54.5, 20)  # 1090 um in all
 CM_R_PITCH = 1.2              # clears the EXTBlock spacing between segments
 CM_SENSE_C = 11.5
 
@@ -591,9 +593,9 @@ def draw_network():
 # M4 trunks of the bands above and below it; trunks of one net in different bands
 # meet on M3 buses in a channel on the axis, and the outputs run on the outer edges.
 
-CH_LEFT = 41.4
-BUS_NETS = ["AVSS", "tail", "rep", "srca", "dp", "VCASP", "VCASN", "start", "sense", "ap", "CMC",
-            "cref", "an", "dn", "srcb"]
+CH_LEFT = 32.4
+BUS_NETS = ["AVSS", "tail", "rep", "ncas", "srca", "dp", "VCASP", "VCASN", "start", "sense", "ap",
+            "CMC", "cref", "an", "dn", "srcb", "pcas"]
 BUS_X = {net: CH_LEFT + 0.6 + 0.6 * i for i, net in enumerate(BUS_NETS)}
 CH_RIGHT = CH_LEFT + 1.2 + 0.6 * (len(BUS_NETS) - 1)
 AXIS = (CH_LEFT + CH_RIGHT) / 2
@@ -764,8 +766,8 @@ def draw_opamp():
     top_c, _, above = place_row(bbc, True, row)
 
     # row D: NMOS cascodes, CMFB pair A B | B A, start-up pull-downs, cascode bias
-    bcd = Band(top_c, ["VCASN", "VCM", "OUTP", "OUTN", "start", "sense", "dp", "dn", "rep", "srca",
-                       "srcb", "AINP", "strip", "AINN"])
+    bcd = Band(top_c, ["VCASN", "VCM", "OUTP", "OUTN", "start", "sense", "dp", "dn", "rep", "ncas",
+                       "srca", "srcb", "AINP", "strip", "AINN"])
     for net, point in above:
         bcd.add(net, point)
     cb_x, ca_x, casn_x, sk_x, sd_x, cf_x, cd_x = row_left(
@@ -778,7 +780,7 @@ def draw_opamp():
     row += pair_mirrored(START_SK, sk_x, "nmos", ("start", "strip", "ap"), ("start", "strip", "an"))
     row += pair_mirrored(START_DN, sd_x, "nmos", ("OUTP", "strip", "start"), ("OUTN", "strip", "start"))
     row.append(entry(BIAS_CF, cf_x, "nmos", "VCM", "rep", "AVDD"))
-    row.append(entry(BIAS_CD, cd_x, "nmos", "VCASN", "rep", ("VCASN", "down"), (0.2, 0.5, 0.2)))
+    row.append(entry(BIAS_CD, cd_x, "nmos", "VCASN", "ncas", ("VCASN", "down"), ("D", 0.9, 0.0)))
     top_d, _, above = place_row(bcd, False, row)
 
     # row E: PMOS cascodes and their gate bias, flipped so the drains face row D
@@ -788,19 +790,19 @@ def draw_opamp():
     cp_x, bp_x = row_left([CASP, BIAS_CP])
     row = []
     row += pair_mirrored(CASP, cp_x, "pmos", ("VCASP", "lp", "ap"), ("VCASP", "ln", "an"))
-    row.append(entry(BIAS_CP, bp_x, "pmos", "VCASP", ("strip", "up"), ("VCASP", "up"), (0.2, 0.5, 0.2)))
+    row.append(entry(BIAS_CP, bp_x, "pmos", "VCASP", ("pcas", "up"), ("VCASP", "up"), ("D", 0.9, 0.0)))
     top_e, _, above = place_row(bde, True, row)
 
     # row F: loads, CMFB loads A B | B A, cascode bias, start-up pull-up; flipped
-    bef = Band(top_e, ["VCASN", "start", "lp", "ln", "VCASP", "strip"])
+    bef = Band(top_e, ["VCASN", "start", "lp", "ln", "VCASP", "pcas", "strip"])
     for net, point in above:
         bef.add(net, point)
     db_x, da_x, lc_x, lb_x, bn_x = row_left([CM_LOAD, CM_LOAD, LOAD_CM, LOAD_BP, BIAS_CN])
     row = []
     row += pair_mirrored(CM_LOAD, db_x, "pmos", ("cref", "strip", ("cref", "up")),
-                         ("cref", "strip", ("cref", "up")), (0.2, 0.5, 0.2))
+                         ("cref", "strip", ("cref", "up")), ("D", 0.5, 0.5), gate_ext=(0.0, 0.5))
     row += pair_mirrored(CM_LOAD, da_x, "pmos", ("CMC", "strip", ("CMC", "up")),
-                         ("CMC", "strip", ("CMC", "up")), (0.2, 0.5, 0.2))
+                         ("CMC", "strip", ("CMC", "up")), ("D", 0.5, 0.5), gate_ext=(0.0, 0.5))
     row += pair_mirrored(LOAD_CM, lc_x, "pmos", ("CMC", "strip", "lp"), ("CMC", "strip", "ln"))
     row += pair_mirrored(LOAD_BP, lb_x, "pmos", ("VBP", "strip", "lp"), ("VBP", "strip", "ln"))
     row.append(entry(BIAS_CN, bn_x, "pmos", "VBP", "strip", "VCASN"))
@@ -882,7 +884,7 @@ SENSE_X, SENSE_LIFT = AXIS - CM_SENSE_C / 2, (4.46, 19.46)
 NULL_X, NULL_LIFT = SENSE_X - 2.98 - 2.0 * (NULL_R[2] - 1) - NULL_R[0] / 2, 4.46
 OUT_LINE_LIFT = 38.96
 CMFB_R_X, CMFB_R_Y = 172.0, 87.5
-LINE_NETS = ["OUTP", "sense", "srca", "srcb", "OUTN"]
+LINE_NETS = ["OUTP", "sense", "srca", "srcb", "OUTN", "AVDD", "pcas", "ncas", "rep"]
 
 
 def head_up(point, y_line):
@@ -896,7 +898,7 @@ def head_up(point, y_line):
 
 def draw_passives(bands, out_x):
     base = bands["bg"].top
-    tallest = max(CM_SENSE_R[1], CM_DEGEN_R[1])
+    tallest = max(CM_SENSE_R[1], CM_DEGEN_R[1], BIAS_RP[1], BIAS_RN[1])
     first = max(base + OUT_LINE_LIFT + 2.0, CMFB_R_Y + tallest + 2.5)
     line_y = {net: first + i for i, net in enumerate(LINE_NETS)}
     line_x = {net: [] for net in LINE_NETS}
@@ -943,18 +945,26 @@ def draw_passives(bands, out_x):
     x = CMFB_R_X
     for (width, length, segments), ends in ((CM_SENSE_R, ("OUTP", "sense")),
                                             (CM_DEGEN_R, ("srca", "srcb")),
-                                            (CM_SENSE_R, ("sense", "OUTN"))):
+                                            (CM_SENSE_R, ("sense", "OUTN")),
+                                            (BIAS_RP, ("AVDD", "pcas")),
+                                            (BIAS_RN, ("ncas", "rep"))):
         r = Resistor(x, CMFB_R_Y, width, length, segments, spacing=CM_R_PITCH)
         for end, net in zip(r.ends, ends):
             line_x[net].append(head_up(end.center(), line_y[net]))
         x += segments * CM_R_PITCH
     line_x["OUTP"].append(out_x["OUTP"])
     line_x["OUTN"].append(out_x["OUTN"])
-    for net in ("sense", "srca", "srcb"):
+    for net in ("sense", "srca", "srcb", "pcas", "ncas", "rep"):
         line_x[net].append(BUS_X[net])
+    avdd_x = out_x["OUTN"] - 1.3
+    line_x["AVDD"].append(avdd_x)
+    via(avdd_x, bands["bg"].y["strip"] - 1.0, "M1", "M3")
+    vline("M3", avdd_x, bands["bg"].y["strip"] - 1.0, line_y["AVDD"])
+    via(avdd_x, line_y["AVDD"], "M3", "M4")
     for net, xs in line_x.items():
         hline("M4", line_y[net], min(xs), max(xs))
-    for net, band in (("OUTP", "bg"), ("OUTN", "bg"), ("sense", "bcd"), ("srca", "bcd"), ("srcb", "bcd")):
+    for net, band in (("OUTP", "bg"), ("OUTN", "bg"), ("sense", "bcd"), ("srca", "bcd"), ("srcb", "bcd"),
+                      ("pcas", "bef"), ("ncas", "bcd"), ("rep", "bcd")):
         x0 = out_x[net] if net in out_x else BUS_X[net]
         vline("M3", x0, bands[band].y[net], line_y[net])
         via(x0, line_y[net], "M3", "M4")
