@@ -1,5 +1,6 @@
 cahpga loop gain of both stages at 0 dB and of both CMFB loops, Middlebrook's double injection
 
+.include $ROOT/spice/pga_core.spice
 .include $ROOT/spice/opamp.spice
 .include $ROOT/spice/coarse_stage.spice
 .include $ROOT/spice/fine_stage.spice
@@ -44,6 +45,11 @@ icmf 0 cmcloadf dc 0 ac 0
 xcomp avdd 0 voutp voutn clk lo comp vbn vbp comparator
 cloadp voutp 0 1p
 cloadn voutn 0 1p
+xfwire 0 finp finn outpf outnf vcm vbn vbp opamp_wires
+xroutes 0 midp midn idacp idacn voutp voutn vcm vbn vbp ibdac clk comp lo
++ hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo
++ hi lo lo lo lo hi lo lo lo pga_core_routes
 
 * Chain two, for the coarse CMFB loop alone: the CMC line has no port on the drawn
 * cell, so this loop is measured on the schematic parts with their wire estimates.
@@ -67,8 +73,17 @@ icmc 0 cmcloadc dc 0 ac 0
 xfine2 avdd 0 dvdd 0 midp2 midn2 voutp2 voutn2 hi lo lo lo vcm2 vbn2 vbp2 fine_stage
 cloadp2 voutp2 0 1p
 cloadn2 voutn2 0 1p
+xcomp2 avdd 0 voutp2 voutn2 clk lo comp2 vbn2 vbp2 comparator
+xroutes2 0 midp2 midn2 idacp2 idacn2 voutp2 voutn2 vcm2 vbn2 vbp2 ibdac2 clk comp2 lo
++ hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo
++ hi lo lo lo lo hi lo lo lo pga_core_routes
 
 .control
+* With both chains in one deck, gmin and source stepping fail, and ngspice ends every
+* operating point with its transient fallback after about 30 s of stepping. Going there
+* at once gives the same solution in a quarter of the time.
+optran 0 0 0 100n 10u 0
 op
 let vcmref = v(vcm)
 let cmc = (v(midp) + v(midn))/2 - vcmref

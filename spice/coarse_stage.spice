@@ -153,3 +153,13 @@ cfbn FBN AVSS 20f         $ 200 um
 cidacp IDACP AVSS 17f     $ 165 um: return over the first bar, tap line to the switch
 cidacn IDACN AVSS 17f     $ 165 um
 .ends coarse_stage_wires
+
+* The stage from its schematic parts with the wire estimates, for benches whose figures
+* are DC and need no extraction (the extraction is capacitance only).
+.subckt coarse_stage_parts AVDD AVSS DVDD DVSS INP INN OUTP OUTN FBP FBN IDACP IDACN
++ C0 C8 C16 C24 C32 VCM VBN VBP
+xamp AVDD AVSS AINP AINN OUTP OUTN VCM VBN VBP opamp
+xnet AVDD AVSS DVDD DVSS INP INN AINP AINN FBP FBN IDACP IDACN
++ C0 C8 C16 C24 C32 coarse_network
+xwires AVSS AINP AINN OUTP OUTN FBP FBN IDACP IDACN coarse_stage_wires
+.ends coarse_stage_parts
