@@ -3,6 +3,7 @@
 // With FDT == FUT every DCOC_VALID rise saves the code, loads 512 and runs a binary search
 // from a step of 256, with the last three windows four times WINDOW long. A fall before
 // DCOC_DONE ends the search and puts the saved code back; otherwise a fall only holds.
+// COMP_EN lets the comparator fire only on the edges whose decisions a window counts.
 `timescale 1ns/1ps
 
 module dcoc_controller (
@@ -48,6 +49,7 @@ module dcoc_controller (
     logic [14:0] ones_scaled;
     logic [14:0] fdt_scaled, rdt_scaled, rut_scaled, fut_scaled;
     logic        window_end;
+    logic        last_window;
     logic        valid_rise;
     logic        fast_mode;
 
@@ -60,6 +62,7 @@ module dcoc_controller (
     assign rut_scaled    = rut * window_length;
     assign fut_scaled    = fut * window_length;
     assign window_end    = (phase == COUNTING) && (decision_count + 10'd1 >= window_length);
+    assign last_window   = searching && search_step == 9'd1;
     assign valid_rise    = dcoc_valid && !valid_last;
     assign fast_mode     = (fdt == fut);
 
@@ -113,6 +116,38 @@ module dcoc_controller (
     assign code_next    = move_up ? (code_raised[10] ? 10'd1023 : code_raised[9:0])
                                   : (code_lowered[10] ? 10'd0 : code_lowered[9:0]);
 
+    // Comparator enable
+    // The sample taken at an edge is the decision of the edge before, and the comparator
+    // latches EN while CLK is low, so the flop set on this edge decides whether the latch
+    // fires on the next one. It must be high exactly when the sample two edges ahead is
+    // counted, assuming DCOC_VALID stays high.
+    logic enable_next;
+
+    always_comb begin
+        enable_next = 1'b0;
+        if (dcoc_valid) begin
+            if (valid_rise)
+                enable_next = (settle <= 6'd1);
+            else begin
+                case (phase)
+                    SETTLING:
+                        if ({1'b0, settle_count} + 7'd1 < {1'b0, settle})
+                            enable_next = ({1'b0, settle_count} + 7'd2 >= {1'b0, settle});
+                        else
+                            enable_next = (window_length >= 10'd2) || (settle == 6'd0 && !last_window);
+
+                    COUNTING:
+                        if (window_end)
+                            enable_next = !last_window && (settle <= 6'd1);
+                        else
+                            enable_next = (decision_count + 10'd2 < window_length) || (settle == 6'd0 && !last_window);
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
     // Sequencer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -131,7 +166,7 @@ module dcoc_controller (
             comparator_enable <= 1'b0;
         end else begin
             valid_last        <= dcoc_valid;
-            comparator_enable <= dcoc_valid;
+            comparator_enable <= enable_next;
 
             if (!dcoc_valid) begin
                 // A search cut short leaves a code that can be far off, so put back the one from before it.
@@ -141,7 +176,7 @@ module dcoc_controller (
                 done      <= 1'b0;
                 searching <= 1'b0;
             end else if (valid_rise) begin
-                // The comparator comes out of reset only after this edge, so we always settle
+                // The comparator can fire at the earliest on the next edge, so we always settle
                 // for at least one clock before counting, even with SETTLE at 0.
                 phase          <= SETTLING;
                 settle_count   <= '0;
@@ -173,7 +208,7 @@ module dcoc_controller (
                                 phase <= SETTLING;
                             if (searching) begin
                                 search_step <= search_step >> 1;
-                                if (search_step == 9'd1) begin
+                                if (last_window) begin
                                     phase     <= HOLDING;
                                     searching <= 1'b0;
                                     done      <= 1'b1;

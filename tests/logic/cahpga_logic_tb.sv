@@ -100,7 +100,7 @@ module cahpga_logic_tb;
         $display("case %-34s %3d checks, %0d failed", case_name, case_checks, case_failures);
     endtask
 
-    // Reference for the forced 38 dB window and the comparator enable
+    // Reference for the forced 38 dB window
     logic valid_seen = 1'b0;
     logic search_expected = 1'b0;
     integer clock_count = 0;
@@ -112,6 +112,61 @@ module cahpga_logic_tb;
             search_expected <= 1'b1;
         valid_seen <= dcoc_valid;
         clock_count++;
+    end
+
+    // Reference for the comparator enable
+    // Counted samples come from a count of clocks since the last code move. The latch
+    // must fire on the edge before each counted sample, and it takes EN from the low
+    // clock phase before that edge, so the level after an edge is checked against the
+    // sample two edges later, taken as if DCOC_VALID stayed high.
+    typedef struct packed {
+        logic        active;
+        logic        search;
+        logic        first;
+        logic [11:0] clocks;
+        logic [3:0]  windows;
+        logic        counted;
+    } reference_t;
+
+    reference_t reference = '0;
+    logic       enable_expected = 1'b0;
+
+    function automatic reference_t reference_edge(input reference_t state);
+        integer wait_clocks;
+        integer length;
+        state.counted = 1'b0;
+        if (!state.active)
+            return state;
+        wait_clocks = (state.first && settle == 6'd0) ? 1 : integer'(settle);
+        length      = (window == 8'd0) ? 1 : integer'(window);
+        if (state.search && state.windows >= 6)
+            length = 4 * length;
+        state.clocks  = state.clocks + 1;
+        state.counted = (integer'(state.clocks) > wait_clocks);
+        if (integer'(state.clocks) == wait_clocks + length) begin
+            state.clocks  = '0;
+            state.first   = 1'b0;
+            state.windows = state.windows + 1;
+            if (state.search && state.windows == 4'd9)
+                state.active = 1'b0;
+        end
+        return state;
+    endfunction
+
+    always @(posedge clk) begin
+        reference_t ahead;
+        if (!rst_n || !dcoc_valid) begin
+            reference = '0;
+        end else if (!valid_seen) begin
+            reference        = '0;
+            reference.active = 1'b1;
+            reference.search = (fdt == fut);
+            reference.first  = 1'b1;
+        end else begin
+            reference = reference_edge(reference);
+        end
+        ahead = reference_edge(reference_edge(reference));
+        enable_expected = rst_n && dcoc_valid && ahead.counted;
     end
 
     function automatic logic [4:0] expected_coarse(input logic [4:0] setting);
@@ -145,7 +200,7 @@ module cahpga_logic_tb;
                     decoder_errors++;
             if (binary_lsb !== code[2:0])
                 decoder_errors++;
-            if (comparator_enable !== valid_seen)
+            if (comparator_enable !== enable_expected)
                 enable_errors++;
         end
     end
@@ -265,9 +320,12 @@ module cahpga_logic_tb;
         rise_clock = clock_count;
     endtask
 
+    integer decisions_before = 0;
+
     task automatic run_search(output integer elapsed);
         integer limit;
         limit = decision_clocks(9) + integer'(settle) + 20;
+        decisions_before = chain.decisions;
         raise_valid();
         #6;
         clear_moves();
@@ -324,7 +382,10 @@ module cahpga_logic_tb;
               "search and the settling after it longer than 20 us");
         check_search_steps();
         check_step_timing();
-        check(comparator_enable, "comparator disabled with DCOC_VALID high");
+        check(chain.decisions - decisions_before == 18 * integer'(window),
+              $sformatf("comparator fired %0d times in the search, expected %0d (18 W)",
+                        chain.decisions - decisions_before, 18 * integer'(window)));
+        check(!comparator_enable, "comparator still enabled after DONE");
         if (within_range)
             check_residual(comparator_offset);
     endtask
@@ -770,6 +831,39 @@ module cahpga_logic_tb;
             wait_decision();
         fall_and_check(cut_code, "cut after a completed search");
         gain = 5'd19;
+        end_case();
+
+        // Waits of 0 and 1 clock and windows of 1 and 2, where the enable has to be set
+        // on the edge that moves the code or stay up between windows
+        start_case("short waits and windows");
+        chain.input_offset      = 3e-3;
+        chain.comparator_offset = 0.0;
+        for (int wait_clocks = 0; wait_clocks <= 2; wait_clocks++) begin
+            for (int length = 1; length <= 2; length++) begin
+                integer elapsed;
+                fast_mode();
+                settle = wait_clocks;
+                window = length;
+                run_search(elapsed);
+                check(elapsed > 0 && ^code !== 1'bx,
+                      $sformatf("S %0d W %0d: DONE after %0d clocks at code %b", wait_clocks, length, elapsed, code));
+                check(chain.decisions - decisions_before == 18 * length,
+                      $sformatf("S %0d W %0d: comparator fired %0d times, expected %0d", wait_clocks, length,
+                                chain.decisions - decisions_before, 18 * length));
+                drop_valid();
+                normal_mode(4'd1);
+                settle = wait_clocks;
+                window = length;
+                decisions_before = chain.decisions;
+                raise_valid();
+                clocks(40);
+                check(^code !== 1'bx && chain.decisions > decisions_before,
+                      $sformatf("S %0d W %0d: normal mode fired %0d times, code %b", wait_clocks, length,
+                                chain.decisions - decisions_before, code));
+                drop_valid();
+            end
+        end
+        fast_mode();
         end_case();
 
         // Summary

@@ -25,6 +25,7 @@ module chain_standin #(
     real     start_value;
     realtime change_time;
     integer  tap_faults;
+    integer  decisions;
 
     initial begin
         comp        = 1'b0;
@@ -32,6 +33,7 @@ module chain_standin #(
         start_value = 0.0;
         change_time = 0.0;
         tap_faults  = 0;
+        decisions   = 0;
     end
 
     function automatic integer one_hot_index(input logic [4:0] lines, input integer width);
@@ -91,9 +93,10 @@ module chain_standin #(
             tap_faults = tap_faults + 1;
         noise   = (noise_sigma > 0.0) ? noise_sigma * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0;
         decided = output_at($realtime) + comparator_offset + noise;
-        if (enable === 1'b1)
+        if (enable === 1'b1) begin
+            decisions = decisions + 1;
             comp <= #(COMP_DELAY_NS) (decided > 0.0);
-        else
+        end else
             comp <= #(COMP_DELAY_NS) 1'bx;
     end
 
