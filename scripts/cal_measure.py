@@ -9,7 +9,7 @@ import numpy as np
 BAND_V = 0.015
 RESIDUAL_WINDOW_S = 1e-6
 CODE_DELAY_S = 20e-9
-COLUMNS = ["time", "vdiff", "iavdd", "v(dcoc_valid)", "v(done)", "v(c32)", "v(f6)"] + [
+COLUMNS = ["time", "vdiff", "iavdd", "v(dcoc_valid)", "v(done)", "v(comp_en)", "v(c32)", "v(f6)"] + [
     f"v(code{k})" for k in range(10)
 ]
 
@@ -102,6 +102,9 @@ def measure(data):
     for name in ("v(c32)", "v(f6)"):
         if np.any(data[name][window] < threshold):
             raise MeasureError(f"{name} not high over the residual window")
+    for name in ("v(dcoc_valid)", "v(comp_en)"):
+        if np.any(data[name][window] > threshold):
+            raise MeasureError(f"{name} not low over the residual window")
     moved = np.nonzero(window & (code != final_code))[0]
     if len(moved):
         raise MeasureError(f"code {code[moved[0]]} at {time[moved[0]] * 1e6:.3f} us in the residual window, "
@@ -121,6 +124,7 @@ def measure(data):
         settle = t0 + (v0 - BAND_V) * (t1 - t0) / (v0 - v1) - t_enable
 
     idd = mean_over(time, data["iavdd"], t_enable, t_done)
+    enabled = mean_over(time, (data["v(comp_en)"] > threshold).astype(float), t_enable, t_done) * (t_done - t_enable)
 
     steps = []
     previous = code[np.searchsorted(time, t_enable)]
@@ -135,6 +139,7 @@ def measure(data):
         "residual_mv": residual * 1e3,
         "settle_us": None if settle is None else settle * 1e6,
         "idd_ma": idd * 1e3,
+        "enabled_s": enabled,
         "steps": steps,
         "final_code": final_code,
     }
@@ -152,6 +157,7 @@ def main(argv):
     for number, (when, code) in enumerate(result["steps"], start=1):
         print(f"cal step {number}: code {code} at {when * 1e6:.3f} us")
     print(f"cal final code {result['final_code']}, DCOC_DONE {(result['t_done'] - result['t_enable']) * 1e6:.3f} us after enable")
+    print(f"cal comparator enabled for {result['enabled_s'] * 1e6:.3f} us of the search")
     print(f"residual_mv = {result['residual_mv']:.4f}")
     print(f"idd_ma = {result['idd_ma']:.4f}")
     if result["settle_us"] is None:

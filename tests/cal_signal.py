@@ -11,12 +11,16 @@ T_STOP = 23e-6
 VDD = 1.2
 
 
-def record(offset_v=-0.004, spike_at=None, idd_ma=2.5, settle_from=8e-6, code_moves_at=None, taps_drop_at=None):
+def record(offset_v=-0.004, spike_at=None, idd_ma=2.5, settle_from=8e-6, code_moves_at=None, taps_drop_at=None,
+           enabled_until=T_DONE):
     time = np.linspace(0, T_STOP, 23001)
     data = {name: np.zeros_like(time) for name in COLUMNS}
     data["time"] = time
     data["v(dcoc_valid)"] = np.where((time >= T_ENABLE) & (time < T_FALL), VDD, 0.0)
     data["v(done)"] = np.where((time >= T_DONE) & (time < T_FALL), VDD, 0.0)
+    # comparator enabled for the last 0.2 us of every microsecond of the search
+    enabled = (time >= T_ENABLE) & (time < enabled_until) & (np.mod(time - T_ENABLE, 1e-6) >= 0.8e-6)
+    data["v(comp_en)"] = np.where(enabled, VDD, 0.0)
     data["v(c32)"] = np.full_like(time, VDD)
     data["v(f6)"] = np.full_like(time, VDD)
     if taps_drop_at is not None:

@@ -51,6 +51,21 @@ def test_read_with_dcoc_valid_low():
     assert result["t_done"] == pytest.approx(14e-6, abs=2e-9)
 
 
+def test_residual_window_with_the_comparator_or_dcoc_valid_up():
+    # the residual of a frame is read with DCOC_VALID low and the latch in reset
+    with pytest.raises(cal_measure.MeasureError):
+        cal_measure.measure(record(enabled_until=24e-6))
+    data = record()
+    data["v(dcoc_valid)"][-10:] = 1.2
+    with pytest.raises(cal_measure.MeasureError):
+        cal_measure.measure(data)
+
+
+def test_comparator_enabled_time():
+    # 11 us of search with the comparator up 0.2 us in every microsecond
+    assert cal_measure.measure(record())["enabled_s"] == pytest.approx(2.2e-6, abs=2e-9)
+
+
 def test_code_moved_after_done():
     # a code put back at the fall is not the calibrated one, wherever it moves
     for when in (18e-6, 22.5e-6):

@@ -4,7 +4,19 @@ The controller (rtl/dcoc_controller.sv) runs on the rising edge of CLK with an a
 
 DCOC_VALID and COMP go straight into the flops. We assume DCOC_VALID comes from logic on the same CLK, and COMP is held by the comparator's SR latch from 10 ns after the edge until the next edge.
 
-COMP_EN is DCOC_VALID delayed by one flop. It lets the comparator out of reset from the first edge that sees DCOC_VALID high and holds its latch in reset again from the first edge that sees it low, so the comparator's kickback and its 20 MHz supply current stay off the ADC inputs while a frame is received. The decision taken on the edge that sees the rise is made with the latch still in reset. The first phase after a rise is therefore always SETTLING, and with SETTLE at 0 the controller waits one clock before it counts.
+## Comparator enable
+
+COMP_EN lets the comparator's latch fire only on the edges whose decisions a window counts. Its latch stays in reset through every settling wait, after DONE and while DCOC_VALID is low, so the kickback stays off the chain output while it settles after a step, and the comparator's 20 MHz supply current and kickback stay off the ADC inputs while a frame is received. A search fires the latch 18 W times (72 at the defaults), against once a clock for the 312 clocks of the minimum gap when COMP_EN simply followed DCOC_VALID.
+
+The rule follows from two delays. The sample at an edge is the decision of the edge before, and the comparator latches EN while CLK is low, so the level that the flop takes on one edge decides whether the latch fires on the next. After a code move on edge m, a window counts the samples of edges m+S+1 to m+S+W. The latch must therefore fire on edges m+S to m+S+W-1, and COMP_EN rises on edge m+S-1 and falls on edge m+S+W-1. The controller works this out from its phase and counters, two edges ahead, as if DCOC_VALID stays high.
+
+| Clocks from the edge that sees DCOC_VALID rise (S = 24, W = 4) | COMP_EN rises | Latch fires | Samples counted | COMP_EN falls | Code moves |
+|---|---|---|---|---|---|
+| first window | 23 | 24 to 27 | 25 to 28 | 27 | 28 |
+| second window | 51 | 52 to 55 | 53 to 56 | 55 | 56 |
+| seventh window, 4 W long | 191 | 192 to 207 | 193 to 208 | 207 | 208 |
+
+With S = 1 COMP_EN rises on the edge that moves the code, and with S = 0 it stays high from one window to the next. The decision taken on the edge that sees the rise is made with the latch still in reset, so the first phase after a rise is always SETTLING, and with SETTLE at 0 the controller waits one clock before it counts. COMP_EN falls on the first edge that sees DCOC_VALID low. Note that a fall inside a window comes too late for the latch, which took EN in the clock phase before that edge and fires once more.
 
 ## Branches
 
@@ -62,7 +74,7 @@ The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0
 |---|---|
 | reset | outputs known, code 512 |
 | gain taps | tap one-hots for GAIN 0 to 31 |
-| search at -36, -20, -3, +3, +20, +36 mV | 288 clocks to DONE, each decision on its clock of the table above, steps 256 down to 1, residual, hold with DCOC_VALID high and low |
+| search at -36, -20, -3, +3, +20, +36 mV | 288 clocks to DONE, each decision on its clock of the table above, steps 256 down to 1, 18 W comparator decisions, residual, hold with DCOC_VALID high and low |
 | back to back -20 then +20 mV | second search restarts from 512 |
 | held 1000 pushed up | normal mode from 1001 at -45 mV, first step CONS, ends at 1023 without wrap |
 | search and push at the bottom | search at +45 mV ends at 1, normal mode ends at 0 without wrap |
@@ -76,7 +88,8 @@ The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0
 | long last windows | with COMP high for the first WINDOW decisions of a long window and low after, the code moves up, so all 4 W decisions count |
 | completed search and drift | a search at -9 mV, then normal mode follows -1.5 mV (21 LSB), and its fall holds the code |
 | fast gaps cut short | a fall after each of steps 1 to 8, on the edge of the ninth decision and after DONE, with GAIN at 12 dB: code, taps, DONE and COMP_EN on the edge that sees the fall and 50 clocks later, then a cut after a completed search restores that search's code |
+| short waits and windows | searches and normal mode at S = 0, 1, 2 with W = 1 and 2: DONE reached with a known code, 18 W comparator decisions in a search |
 
-Every case also checks the T, M and B lines against the code, the taps against GAIN and COMP_EN against DCOC_VALID on every clock. The bench prints each failed check, then `unknown_outputs` and, last, `failures`. It runs 412 checks.
+Every case also checks the T, M and B lines against the code, the taps against GAIN and COMP_EN on every clock. The reference for COMP_EN counts clocks since the last code move (a rise, or the end of a window) and applies the rule above on its own, so it shares no counter with the controller. The stand-in counts its decisions, so a search that fires the latch on an uncounted edge fails the 18 W check, and a counted decision taken with the latch in reset turns the code unknown. The bench prints each failed check, then `unknown_outputs` and, last, `failures`. It runs 451 checks.
 
 With no tone at the comparator, every normal-mode window lies beyond a fast threshold, and the doubling step leaves the code hunting over a cycle of 1, 2 and 4 codes around the trip point (up to 4 LSB, 23 mV at 38 dB, at the instant of a fall). The drift case checks that bound. In a frame the tone spreads the MSR into the hold band, and the model's tracking rows cover that case.
