@@ -27,13 +27,14 @@ rsrcn srcn vinn 100
 * 20 MHz clock with 1 ns edges through 50 ohm
 * The clock starts four cycles before the enable. Before it the logic is in reset or idle
 * and the latch sits in its reset phase, so the cycles left out would change no figure.
+* The latch fires only on the edges whose decisions a window counts, where COMP_EN lets it.
 vclk clksrc 0 pulse(0 {dvdd} {t_clock_start} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
 
 * reset, then one idle gap of the minimum length
 * DCOC_VALID changes 10 ns after a rising CLK edge, as it would from a flop on CLK.
 * It falls once the chain has settled after the last step, and the residual is read
-* with COMP_EN low as in a received frame.
+* with DCOC_VALID and COMP_EN low as in a received frame.
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {dvdd})
 vvalid dcoc_valid 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {dvdd} {t_read} {dvdd} {t_read+1n} 0)
 

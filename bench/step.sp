@@ -4,6 +4,7 @@ cahpga step response of the chain at 38 dB from a clipped output, comparator clo
 * of LSB from zero, as the first step of a search 2 LSB short of 256 LSB does.
 .param vos=0.0159 code_from=512 code_to=256 code_lsb=257
 .param t_clock=50n t_ramp=1u t_step=3u t_lsb=6u t_stop=7.5u
+.param settle=24 window=4
 .param vcm_in={vdd/2}
 .func tline(code, i) {dvdd*min(1, max(0, floor(code/64) - i))}
 .func mline(code, i) {dvdd*min(1, max(0, floor(code/8) - 8*floor(code/64) - i))}
@@ -22,10 +23,14 @@ vinn srcn 0 pwl(0 0 {t_ramp} {vcm_in - vos/2})
 rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
-* comparator clocked and enabled as during a search, so its kickback is in the tail
+* comparator clocked as during a search
+* COMP_EN follows the controller. It rises one clock before the first decision of a window and falls
+* one clock before the window ends, so the latch fires on the last window edges before the step
+* and again from settle clocks after it, and the tail is free of kickback.
 vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
-vcompen comp_en 0 pwl(0 0 {t_ramp} {dvdd})
+vcompen comp_en 0 pulse(0 {dvdd} {t_step - (window+1)*t_clock + 1n} 0.5n 0.5n {window*t_clock - 0.5n}
++ {(settle+window)*t_clock})
 
 * DAC lines: code_from, the first step to code_to, then one LSB to code_lsb
 vt0 t0 0 pwl(0 0 {t_ramp} {tline(code_from, 0)} {t_step} {tline(code_from, 0)}
