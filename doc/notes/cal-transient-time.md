@@ -1,6 +1,6 @@
 # Calibration transient run time
 
-The cal bench simulates the whole circuit from a supply ramp through one idle gap of the minimum length. Nearly all of its cost is the clocked comparator, so the run time follows the number of clock cycles and the time points that each cycle takes.
+The cal bench simulates the whole circuit from a supply ramp through one idle gap of the minimum length. Nearly all of its cost is the clock, so the run time follows the number of clock cycles and the time points that each cycle takes, and a cycle in which the comparator's latch fires costs about twice one in which it does not.
 
 | Stretch | From | To | Clock |
 |---|---|---|---|
@@ -12,15 +12,32 @@ The cal bench simulates the whole circuit from a supply ramp through one idle ga
 | DCOC_VALID falls (10 S + 18 W clocks) | 17.61 us | | |
 | residual read, DCOC_VALID low | 18.11 us | 19.11 us | |
 
-With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles. Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
+With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
 
 ## Where the time goes
 
-`rusage all` at the end of the deck puts the counts into every run log. In every run below about 85 % of the time is matrix load, that is device evaluation, so the cost follows the Newton iterations. At the configuration's tolerances a clocked cycle takes about 170 accepted time points whether the search is running or not, which is why the stretches before the enable and after DONE cost as much per cycle as the search.
+`rusage all` at the end of the deck puts the counts into every run log. In every run below about 85 % of the time is matrix load, that is device evaluation, so the cost follows the Newton iterations. At the configuration's tolerances a cycle in which the latch fires takes about 235 accepted time points and one in which it does not about 108. The points sit on the clock edges. In an idle cycle each 1 ns edge takes about 48 of them, while the clock gate switches and the logic's bridge reads CLK, and the rest of the cycle takes under a dozen.
+
+When COMP_EN followed DCOC_VALID the latch fired on every clock from the enable to the fall, 313 of the 346 cycles, so nearly every cycle was an expensive one. Letting it fire only on the edges that a window counts leaves 72 such cycles and cuts the time points of a run by 40 %.
+
+## Comparator enabled only in the windows
+
+Both decks at slow_cold with +20 mV, `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at vos=0.02 -j 1`, with `--schematic` for the schematic rows. The circuit is that of the layout script with the re-biased op-amp. The two decks differ only in the controller's COMP_EN. The runs shared the 8-core machine with three to five other busy ngspice runs. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command is within 4 s of it.
+
+| Coarse stage | COMP_EN | Time | Accepted time points (rejected) | Newton iterations | Code | Residual | Settle | Idd |
+|---|---|---|---|---|---|---|---|---|
+| schematic | follows DCOC_VALID | 903 s | 79,561 (25,960) | 348,821 | 197 | 4.0091 mV | 10.4747 us | 1.3889 mA |
+| schematic | counted windows only | 482 s | 48,178 (16,285) | 208,635 | 197 | 4.0091 mV | 10.4749 us | 1.3863 mA |
+| extracted | follows DCOC_VALID | 1606 s | 79,779 (26,176) | 349,865 | 197 | 4.0666 mV | 10.4755 us | 1.3888 mA |
+| extracted | counted windows only | 983 s | 48,220 (16,229) | 208,281 | 197 | 4.0666 mV | 10.4756 us | 1.3862 mA |
+
+The enable takes 47 % off the schematic run and 39 % off the extracted one. The chain output of the two decks agrees within 0.1 mV over the whole run, so the kickback of the latch during the settling clocks had no visible effect on the result. The supply current falls by 2.6 uA, which is the latch's share while it no longer fires in the settling clocks. The extracted stage costs 1.7 to 2 times the schematic for the same number of time points, since it has 253 devices against 88 and about 2,500 coupling capacitors.
+
+## Earlier decks
+
+The measurements below are from the decks before the comparator enable was narrowed to the windows, and from the circuit before the DAC units were enlarged and the op-amp re-biased, which is why their codes and residuals differ from the table above.
 
 Two settings decide the count. ngspice forces trtol to 1 as soon as the deck holds an XSPICE A device (the log says "Reducing trtol to 1 for xspice 'A' devices"), and `set xtrtol=7` in the control block puts it back. The deck's own `.options` line comes after the configuration's `[spice]` options in the run deck, and the later line wins: a small deck with `.option reltol=1e-4` followed by `.options reltol=1e-3` reports reltol = 0.001 from `option`, and the cal run logs show the expected change in points.
-
-## Measurements
 
 Every run is `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at vos=0.02` on the schematic, one thread, with two to four other ngspice runs on the 8-core machine. Time is ngspice's total analysis time from `rusage all`.
 
@@ -70,5 +87,7 @@ Every stop below is on a rising CLK edge, at its start or within the first 0.7 n
 Any change to the deck moves the stops about (another edge time, a bridge delay), so one run that completes shows little. A clock made smooth with a tanh of a sine, which has no breakpoints, stopped sooner. With the comparator's CLK gated by COMP_EN in a scratch copy of the netlist outside the project, the tt +20 mV run that had stopped after the fall completed (code 245, residual 0.648 mV), and slow_cold +20 mV completed with and without it. The stops at 6.20, 7.75 and 14.70 us came in the search, though, where COMP_EN changes nothing.
 
 The XSPICE bridge on the clock takes part. The step bench, which has no A device, completed nine runs at reltol 1e-4 with trtol 7 and one at reltol 1e-3. The same step bench at slow_cold with one adc_bridge on CLK, feeding only a d_buffer, stopped at the first rising edge (1.05 us). It stopped in the same way with the bridge on the clock source node and with thresholds at 0.3 and 0.7 of dvdd, while a bridge on COMP or on a constant node ran through. A bridge on COMP driving a dac_bridge back into 1 fF ran the whole 7.5 us, and so did the same with a clock bridge added behind 1 kohm and 20 fF. With the bridge straight on CLK and trtol left at 1 the step bench also ran through, at twice the time points. In the cal deck, taking the logic's CLK from CLK through 1 kohm and 20 fF let the runs that had stopped at 1.45 and 6.20 us through, but the crossing run at reltol 1e-3 and trtol 7 stopped again, at 7.9 us. Driving the logic from an XSPICE d_osc aligned with the analog edges, so that no bridge reads a clock at all, let the stopped slow_cold and crossing runs at reltol 1e-3 and trtol 7 through, but mismatch sample 2 at tt +20 mV, at reltol 1e-3 and trtol 1, then stopped at 2.45 us. The clock bridge is one trigger, not the whole story.
+
+All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop. The looser settings have not been run with the narrowed enable.
 
 Only the configuration's tolerances (reltol 1e-4, and trtol 1 as ngspice sets it for XSPICE) have run every case without a stop, here and in the first circuit's CI, so the committed deck keeps them and takes the logic's clock straight from CLK. The faster set needs the cause of the stops found first, and the clock bridge is where to look. Until then a cal run costs about 170 time points per clock cycle.
