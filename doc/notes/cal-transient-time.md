@@ -88,6 +88,6 @@ Any change to the deck moves the stops about (another edge time, a bridge delay)
 
 The XSPICE bridge on the clock takes part. The step bench, which has no A device, completed nine runs at reltol 1e-4 with trtol 7 and one at reltol 1e-3. The same step bench at slow_cold with one adc_bridge on CLK, feeding only a d_buffer, stopped at the first rising edge (1.05 us). It stopped in the same way with the bridge on the clock source node and with thresholds at 0.3 and 0.7 of dvdd, while a bridge on COMP or on a constant node ran through. A bridge on COMP driving a dac_bridge back into 1 fF ran the whole 7.5 us, and so did the same with a clock bridge added behind 1 kohm and 20 fF. With the bridge straight on CLK and trtol left at 1 the step bench also ran through, at twice the time points. In the cal deck, taking the logic's CLK from CLK through 1 kohm and 20 fF let the runs that had stopped at 1.45 and 6.20 us through, but the crossing run at reltol 1e-3 and trtol 7 stopped again, at 7.9 us. Driving the logic from an XSPICE d_osc aligned with the analog edges, so that no bridge reads a clock at all, let the stopped slow_cold and crossing runs at reltol 1e-3 and trtol 7 through, but mismatch sample 2 at tt +20 mV, at reltol 1e-3 and trtol 1, then stopped at 2.45 us. The clock bridge is one trigger, not the whole story.
 
-All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop. The looser settings have not been run with the narrowed enable.
+All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 2.45, 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop. The looser settings have not been run with the narrowed enable.
 
 Only the configuration's tolerances (reltol 1e-4, and trtol 1 as ngspice sets it for XSPICE) have run every case without a stop, here and in the first circuit's CI, so the committed deck keeps them and takes the logic's clock straight from CLK. The faster set needs the cause of the stops found first, and the clock bridge is where to look. Until then a cal run costs about 170 time points per clock cycle.
