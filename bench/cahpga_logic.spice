@@ -7,7 +7,7 @@
 * line_in[28:0]     CLK RST_N DCOC_VALID COMP GAIN0..4 FDT0..4 RDT0..4 RUT0..4 FUT0..4
 * timing_in[17:0]   CONS0..3 WINDOW0..7 SETTLE0..5
 * dac_out[24:0]     T0..T14 M0..M6 B0..B2
-* status_out[20:0]  C0 C8 C16 C24 C32 F0 F2 F4 F6 CODE0..CODE9 DONE COMP_EN
+* status_out[21:0]  C0 C8 C16 C24 C32 F0 F2 F4 F6 CODE0..CODE9 DONE COMP_EN COMP_CLK
 
 .subckt cahpga_logic_wrap DVDD DVSS
 + CLK RST_N DCOC_VALID COMP GAIN0 GAIN1 GAIN2 GAIN3 GAIN4 FDT0 FDT1 FDT2 FDT3 FDT4 RDT0
@@ -16,7 +16,7 @@
 + SETTLE1 SETTLE2 SETTLE3 SETTLE4 SETTLE5
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 M0 M1 M2 M3 M4 M5 M6 B0 B1 B2 C0 C8
 + C16 C24 C32 F0 F2 F4 F6 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ DONE COMP_EN
++ DONE COMP_EN COMP_CLK
 
 * input bridges
 * Both thresholds sit at dvdd/2 so that no input passes through the unknown state.
@@ -48,7 +48,7 @@ alogic [
 + ] [
 + d_b2 d_b1 d_b0 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_comp_en d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
++ d_comp_clk d_comp_en d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 + d_code0 d_f6 d_f4 d_f2 d_f0 d_c32 d_c24 d_c16 d_c8 d_c0
 + ] cahpga_logic_image
 .model cahpga_logic_image d_cosim simulation="ivlng"
@@ -59,11 +59,11 @@ aout [
 + d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_m0
 + d_m1 d_m2 d_m3 d_m4 d_m5 d_m6 d_b0 d_b1 d_b2 d_c0 d_c8 d_c16 d_c24 d_c32 d_f0 d_f2
 + d_f4 d_f6 d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_code8
-+ d_code9 d_done d_comp_en
++ d_code9 d_done d_comp_en d_comp_clk
 + ] [
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 M0 M1 M2 M3 M4 M5 M6 B0 B1 B2 C0 C8
 + C16 C24 C32 F0 F2 F4 F6 CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
-+ DONE COMP_EN
++ DONE COMP_EN COMP_CLK
 + ] logic_out_bridge
 .model logic_out_bridge dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2}
 + input_load=1f t_rise=0.5n t_fall=0.5n)

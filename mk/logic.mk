@@ -1,6 +1,6 @@
 # Controller RTL, its d_cosim image and the self-checking bench
 
-LOGIC_RTL   := rtl/dcoc_decoder.sv rtl/dcoc_controller.sv rtl/cahpga_logic.sv
+LOGIC_RTL   := rtl/dcoc_decoder.sv rtl/dcoc_controller.sv rtl/comparator_clock_gate.sv rtl/cahpga_logic.sv
 LOGIC_BENCH := tests/logic/chain_standin.sv tests/logic/cahpga_logic_tb.sv
 LOGIC_BUILD := build/logic
 

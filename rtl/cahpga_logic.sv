@@ -7,7 +7,7 @@ module cahpga_logic (
     input  wire [28:0] line_in,
     input  wire [17:0] timing_in,
     output wire [24:0] dac_out,
-    output wire [20:0] status_out
+    output wire [21:0] status_out
 );
 
     // Input fields
@@ -28,6 +28,7 @@ module cahpga_logic (
     wire        done;
     wire        searching;
     wire        comparator_enable;
+    wire        comparator_clock;
     wire [14:0] thermometer_msb;
     wire [6:0]  thermometer_mid;
     wire [2:0]  binary_lsb;
@@ -52,6 +53,12 @@ module cahpga_logic (
         .comparator_enable (comparator_enable)
     );
 
+    comparator_clock_gate clock_gate (
+        .clk         (clk),
+        .enable      (comparator_enable),
+        .gated_clock (comparator_clock)
+    );
+
     dcoc_decoder decoder (
         .code            (code),
         .gain            (gain),
@@ -72,5 +79,6 @@ module cahpga_logic (
     assign status_out[18:9]  = code;
     assign status_out[19]    = done;
     assign status_out[20]    = comparator_enable;
+    assign status_out[21]    = comparator_clock;
 
 endmodule

@@ -1,9 +1,9 @@
 * cahpga analog core: bias, coarse and fine stages, offset DAC and comparator
-* The logic connects at the line pins (T, M, B to the DAC, C and F to the stage taps).
+* The logic connects at the line pins (T, M, B to the DAC, C and F to the stage taps, COMP_CLK and COMP_EN to the comparator).
 
 * Estimated wire loads of the routes between blocks, 0.1 fF per um of the planned route.
 * Benches that build the chain from its blocks place these beside them too.
-.subckt pga_core_routes AVSS MIDP MIDN IDACP IDACN VOUTP VOUTN VCM VBN VBP IBDAC CLK COMP COMP_EN
+.subckt pga_core_routes AVSS MIDP MIDN IDACP IDACN VOUTP VOUTN VCM VBN VBP IBDAC COMP_CLK COMP COMP_EN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + M0 M1 M2 M3 M4 M5 M6
 + B0 B1 B2
@@ -19,7 +19,7 @@ cwvcm VCM AVSS 30f                                            $ 300 um, bias to 
 cwvbn VBN AVSS 40f                                            $ 400 um, bias to both op-amps and comparator
 cwvbp VBP AVSS 40f                                            $ 400 um
 cwibdac IBDAC AVSS 15f                                        $ 150 um, bias to DAC
-cwclk CLK AVSS 10f                                            $ 100 um, pin to comparator
+cwclk COMP_CLK AVSS 10f                                       $ 100 um, logic clock gate to comparator
 cwcomp COMP AVSS 15f                                          $ 150 um, comparator to logic
 cwcompen COMP_EN AVSS 15f                                     $ 150 um, logic to comparator
 cwt0 T0 AVSS 20f                                            $ 200 um
@@ -58,7 +58,7 @@ cwf4 F4 AVSS 10f                                             $ 100 um
 cwf6 F6 AVSS 10f                                             $ 100 um
 .ends pga_core_routes
 
-.subckt pga_core AVDD AVSS DVDD DVSS VINP VINN VOUTP VOUTN IREF CLK COMP COMP_EN
+.subckt pga_core AVDD AVSS DVDD DVSS VINP VINN VOUTP VOUTN IREF COMP_CLK COMP COMP_EN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + M0 M1 M2 M3 M4 M5 M6
 + B0 B1 B2
@@ -84,10 +84,10 @@ xdac AVDD AVSS DVDD DVSS
 + IDACP IDACN IBDAC offset_dac
 
 * comparator at the chain output
-xcomp AVDD AVSS VOUTP VOUTN CLK COMP_EN COMP VBN VBP comparator
+xcomp AVDD AVSS VOUTP VOUTN COMP_CLK COMP_EN COMP VBN VBP comparator
 
 * route wire loads
-xroutes AVSS MIDP MIDN IDACP IDACN VOUTP VOUTN VCM VBN VBP IBDAC CLK COMP COMP_EN
+xroutes AVSS MIDP MIDN IDACP IDACN VOUTP VOUTN VCM VBN VBP IBDAC COMP_CLK COMP COMP_EN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + M0 M1 M2 M3 M4 M5 M6
 + B0 B1 B2

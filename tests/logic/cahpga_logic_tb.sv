@@ -32,7 +32,7 @@ module cahpga_logic_tb;
     wire [28:0] line_in   = {fut, rut, rdt, fdt, gain, comp, dcoc_valid, rst_n, clk};
     wire [17:0] timing_in = {settle, window, cons};
     wire [24:0] dac_out;
-    wire [20:0] status_out;
+    wire [21:0] status_out;
 
     cahpga_logic dut (
         .line_in    (line_in),
@@ -49,6 +49,7 @@ module cahpga_logic_tb;
     wire [9:0]  code            = status_out[18:9];
     wire        done            = status_out[19];
     wire        comparator_enable = status_out[20];
+    wire        comparator_clock  = status_out[21];
 
     chain_standin #(.LSB_INPUT(LSB_INPUT)) chain (
         .clk        (clk),
@@ -71,6 +72,7 @@ module cahpga_logic_tb;
     integer decoder_errors = 0;
     integer tap_errors = 0;
     integer enable_errors = 0;
+    integer clock_errors = 0;
 
     task automatic check(input logic condition, input string message);
         checks++;
@@ -89,6 +91,7 @@ module cahpga_logic_tb;
         decoder_errors   = 0;
         tap_errors       = 0;
         enable_errors    = 0;
+        clock_errors     = 0;
         chain.tap_faults = 0;
     endtask
 
@@ -97,6 +100,7 @@ module cahpga_logic_tb;
         check(tap_errors == 0, $sformatf("tap lines were wrong on %0d clocks", tap_errors));
         check(chain.tap_faults == 0, $sformatf("stand-in saw %0d tap words that were not one-hot", chain.tap_faults));
         check(enable_errors == 0, $sformatf("comparator enable was wrong on %0d clocks", enable_errors));
+        check(clock_errors == 0, $sformatf("comparator clock was wrong at %0d edges", clock_errors));
         $display("case %-34s %3d checks, %0d failed", case_name, case_checks, case_failures);
     endtask
 
@@ -203,6 +207,23 @@ module cahpga_logic_tb;
             if (comparator_enable !== enable_expected)
                 enable_errors++;
         end
+    end
+
+    // Gated comparator clock: high only through a high phase whose enable was set in the low phase before
+    logic enable_in_low_phase = 1'b0;
+    always @(negedge clk) begin
+        #1;
+        if (comparator_clock !== 1'b0)
+            clock_errors++;
+        enable_in_low_phase = comparator_enable;
+    end
+    always @(posedge clk) begin
+        #1;
+        if (comparator_clock !== enable_in_low_phase)
+            clock_errors++;
+        #(CLOCK_PERIOD / 2 - 2);
+        if (comparator_clock !== enable_in_low_phase)
+            clock_errors++;
     end
 
     // COMP pattern
