@@ -3,7 +3,7 @@ cahpga fast-mode calibration of the whole circuit, controller in d_cosim
 .param vos=0.02
 .param gain_cal=19 gain_read=19
 .param window=4 settle=24 cons=1 fdt=16 rdt=16 rut=16 fut=16
-.param t_clock=50n t_ramp=1u t_reset=1.5u t_enable=2.01u
+.param t_clock=50n t_ramp=1u t_reset=1.5u t_enable=9.01u
 .param t_clock_start={t_enable - 10n - 4*t_clock}
 .param t_gap={(10*settle + 18*window)*t_clock}
 .param t_read={t_enable + t_gap} t_stop={t_read + 1.5u}
@@ -24,14 +24,19 @@ vinn srcn 0 pwl(0 0 {t_ramp} {vcm_in - vos/2})
 rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
-* 20 MHz clock with 1 ns edges through 50 ohm
+* 20 MHz clock with 1 ns edges through 50 ohm, to the logic
 * The clock starts four cycles before the enable. Before it the logic is in reset or idle
 * and the latch sits in its reset phase, so the cycles left out would change no figure.
-* The latch fires only on the edges whose decisions a window counts, where COMP_EN lets it.
+* The comparator gets its clock from the logic's clock gate, only on the edges whose
+* decisions a window counts.
 vclk clksrc 0 pulse(0 {dvdd} {t_clock_start} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
 
 * reset, then one idle gap of the minimum length
+* DCOC_VALID first rises 8 us after the supply ramp ends. The DAC gate line settles
+* from the ramp in 7.1 to 7.5 us at the corners (startup bench, dac_gate_settle row),
+* and a search on a moving gate line sees a moving full scale; the datasheet asks for
+* the same wait before the power-up calibration.
 * DCOC_VALID changes 10 ns after a rising CLK edge, as it would from a flop on CLK.
 * It falls once the chain has settled after the last step, and the residual is read
 * with DCOC_VALID and COMP_EN low as in a received frame.
@@ -94,11 +99,11 @@ xlogic dvdd 0 clk rst_n dcoc_valid comp
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done comp_en
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done comp_en comp_clk
 + cahpga_logic_wrap
 
 * analog core
-xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref clk comp comp_en
+xcore avdd 0 dvdd 0 vinp vinn voutp voutn iref comp_clk comp comp_en
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + m0 m1 m2 m3 m4 m5 m6 b0 b1 b2
 + c0 c8 c16 c24 c32 f0 f2 f4 f6

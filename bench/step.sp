@@ -3,7 +3,7 @@ cahpga step response of the chain at 38 dB from a clipped output, comparator clo
 * vos is about 254 input LSB of the corner, so that code_to leaves the output a couple
 * of LSB from zero, as the first step of a search 2 LSB short of 256 LSB does.
 .param vos=0.0159 code_from=512 code_to=256 code_lsb=257
-.param t_clock=50n t_ramp=1u t_step=3u t_lsb=6u t_stop=7.5u
+.param t_clock=50n t_ramp=1u t_step=10u t_lsb=13u t_stop=14.5u
 .param settle=24 window=4
 .param vcm_in={vdd/2}
 .func tline(code, i) {dvdd*min(1, max(0, floor(code/64) - i))}
@@ -27,7 +27,7 @@ rsrcn srcn vinn 100
 * COMP_EN follows the controller. It rises one clock before the first decision of a window and falls
 * one clock before the window ends, so the latch fires on the last window edges before the step
 * and again from settle clocks after it, and the tail is free of kickback.
-vclk clksrc 0 pulse(0 {dvdd} {t_ramp} 1n 1n {t_clock/2-1n} {t_clock})
+vclk clksrc 0 pulse(0 {dvdd} {t_step - 1u} 1n 1n {t_clock/2-1n} {t_clock})
 rclk clksrc clk 50
 vcompen comp_en 0 pulse(0 {dvdd} {t_step - (window+1)*t_clock + 1n} 0.5n 0.5n {window*t_clock - 0.5n}
 + {(settle+window)*t_clock})
