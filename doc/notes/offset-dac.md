@@ -58,3 +58,13 @@ The psrr bench trims the code by binary search at 38 dB, with no input offset an
 - The first dac deck set coarse=0 and fine=0 ahead of the fixture, whose own .param line then won, so the bench ran at 38 dB and every code saturated the output. The deck now drives its own tap lines at 0 dB.
 - Vectors made with `let` belong to the plot of the last analysis and vanish at the next op, which broke the loop counter and the supply level. The psrr deck keeps its loop state in `set` variables.
 - With rsil mismatch as well (res_typ_mismatch), the transient op of the whole chain ends in NaN at the first point. The DAC and the bias block alone solve with that library, so the cause is elsewhere in the chain.
+
+## Gate line start-up
+
+The unit sources share one gate line (biasg) and one cascode line (biasc). Each unit source is 300 um2 of gate, so the line carries the gate capacitance of about 26 unit areas, the ten of the reference stack included, and only the reference stack drives it. After the supply ramp the line starts near AVDD, is pulled down by the IBDAC current alone, and then settles with a time constant near 1 us. The gate line has to be within 0.25 mV of its final value before a search starts, because 0.25 mV is 0.2 % of the unit current at a gm/I near 8, or half an LSB at a code 256 LSB from midscale.
+
+When the units were made six times larger the cal bench still raised DCOC_VALID 1 us after the ramp. Its searches then ran on a full scale that was still falling. The output after the first 256-LSB step drifted with a 0.9 us time constant, the decision after it went the wrong way, and the search ended 9 or 10 codes from the trip point with 48 to 69 mV left at the output (fast_hot at both signs, tt mismatch sample 1 at -20 mV and the high-rsil hot crossing). A probe of the step bench at fast_hot showed biasc at 0.661 V at 2.9 us, 0.613 V at 4 us and 0.598 V at 5.4 us, with the chain output following it.
+
+The startup bench now reads the last exit of biasg from a 0.25 mV band around its value at 40 us. On the schematic DAC, with the coarse stage extracted, it settles 7.08 us after the start of the ramp at slow_cold, 7.39 us at tt and 7.52 us at fast_hot (`signoff sim signoff/cahpga.toml startup --corner C --samples 0`). The cal bench raises DCOC_VALID at 9.01 us and the step bench steps at 10 us, and the row dac_gate_settle holds the figure to 8.5 us. With that, fast_hot calibrates to code 265 and 1.61 mV at +20 mV and to code 759 and 4.78 mV at -20 mV (extracted coarse stage, `signoff sim signoff/cahpga.toml cal --corner fast_hot --samples 0 --at vos=V`).
+
+The wait is a power-up requirement of the macro, and the datasheet gives it: the first DCOC_VALID after power-up must come at least 8 us after AVDD and IREF are up. Calibrations in later idle gaps see a settled line. A faster line would need a buffer on biasg with its own stability and noise, or smaller units and a worse DNL, and neither was tried.
