@@ -16,6 +16,8 @@ The rule follows from two delays. The sample at an edge is the decision of the e
 | second window | 51 | 52 to 55 | 53 to 56 | 55 | 56 |
 | seventh window, 4 W long | 191 | 192 to 207 | 193 to 208 | 207 | 208 |
 
+The comparator also gets its clock from the logic. A latch-based clock gate (rtl/comparator_clock_gate.sv) takes COMP_EN while CLK is low and passes CLK only when it is set, so the comparator's clock net (COMP_CLK) toggles on exactly the edges on which the latch fires. The comparator keeps its own EN gate, which latches the same level in the same phase, so the two gates agree and benches that clock the comparator straight from a source still see it held. Taking the clock edges out of the settling waits cut a cal run at slow_cold, +20 mV, on the schematic from 482 s to 58 s on one core, with the same final code (197), residual (4.0091 mV) and settling time.
+
 With S = 1 COMP_EN rises on the edge that moves the code, and with S = 0 it stays high from one window to the next. The decision taken on the edge that sees the rise is made with the latch still in reset, so the first phase after a rise is always SETTLING, and with SETTLE at 0 the controller waits one clock before it counts. COMP_EN falls on the first edge that sees DCOC_VALID low. Note that a fall inside a window comes too late for the latch, which took EN in the clock phase before that edge and fires once more.
 
 ## Branches
@@ -62,9 +64,9 @@ GAIN 0 to 19 selects 2*GAIN dB, coarse tap 8*(GAIN/4) and fine tap 2*(GAIN mod 4
 | line_in[28:0] | CLK, RST_N, DCOC_VALID, COMP, GAIN0..4, FDT0..4, RDT0..4, RUT0..4, FUT0..4 |
 | timing_in[17:0] | CONS0..3, WINDOW0..7, SETTLE0..5 |
 | dac_out[24:0] | T0..T14, M0..M6, B0..B2 |
-| status_out[20:0] | C0, C8, C16, C24, C32, F0, F2, F4, F6, CODE0..9, DONE, COMP_EN |
+| status_out[21:0] | C0, C8, C16, C24, C32, F0, F2, F4, F6, CODE0..9, DONE, COMP_EN, COMP_CLK |
 
-The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0 to dvdd with 0.5 ns edges, and the d_cosim instance adds 100 ps. COMP_EN leaves the wrapper as its last pin and drives the pga_core pin of the same name in the cal bench.
+The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0 to dvdd with 0.5 ns edges, and the d_cosim instance adds 100 ps. COMP_EN and COMP_CLK leave the wrapper as its last two pins and drive the pga_core pins of the same names in the cal bench.
 
 ## Testbench
 
@@ -90,6 +92,6 @@ The input bridges switch at dvdd/2 with 10 ps delays. The output bridges drive 0
 | fast gaps cut short | a fall after each of steps 1 to 8, on the edge of the ninth decision and after DONE, with GAIN at 12 dB: code, taps, DONE and COMP_EN on the edge that sees the fall and 50 clocks later, then a cut after a completed search restores that search's code |
 | short waits and windows | searches and normal mode at S = 0, 1, 2 with W = 1 and 2: DONE reached with a known code, 18 W comparator decisions in a search |
 
-Every case also checks the T, M and B lines against the code, the taps against GAIN and COMP_EN on every clock. The reference for COMP_EN counts clocks since the last code move (a rise, or the end of a window) and applies the rule above on its own, so it shares no counter with the controller. The stand-in counts its decisions, so a search that fires the latch on an uncounted edge fails the 18 W check, and a counted decision taken with the latch in reset turns the code unknown. The bench prints each failed check, then `unknown_outputs` and, last, `failures`. It runs 451 checks.
+Every case also checks the T, M and B lines against the code, the taps against GAIN and COMP_EN on every clock, and COMP_CLK against CLK and COMP_EN: high only in a high phase of CLK whose preceding low phase saw COMP_EN set, and never as a runt pulse. The reference for COMP_EN counts clocks since the last code move (a rise, or the end of a window) and applies the rule above on its own, so it shares no counter with the controller. The stand-in counts its decisions, so a search that fires the latch on an uncounted edge fails the 18 W check, and a counted decision taken with the latch in reset turns the code unknown. The bench prints each failed check, then `unknown_outputs` and, last, `failures`. It runs 473 checks. A gate that passes CLK ungated fails 22 of them, and one without the latch (CLK and COMP_EN) fails 20.
 
 With no tone at the comparator, every normal-mode window lies beyond a fast threshold, and the doubling step leaves the code hunting over a cycle of 1, 2 and 4 codes around the trip point (up to 4 LSB, 23 mV at 38 dB, at the instant of a fall). The drift case checks that bound. In a frame the tone spreads the MSR into the hold band, and the model's tracking rows cover that case.
