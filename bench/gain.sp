@@ -6,6 +6,9 @@ cahpga gain of the 20 settings at 100 kHz and the -3 dB point at 38 dB
 * The taps are moved with alterparam and reset, since an operating point
 * that starts from the previous setting often fails to converge.
 .control
+* At fast_hot and -40 C gmin and source stepping fail and ngspice's own transient
+* fallback stops with a too small time step, so the fallback ramps the supplies in.
+optran 1 1 1 10n 10u 2u
 setplot const
 let worst = 0
 
