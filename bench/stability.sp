@@ -82,8 +82,10 @@ xroutes2 0 midp2 midn2 idacp2 idacn2 voutp2 voutn2 vcm2 vbn2 vbp2 ibdac2 clk com
 .control
 * With both chains in one deck, gmin and source stepping fail, and ngspice ends every
 * operating point with its transient fallback after about 30 s of stepping. Going there
-* at once gives the same solution in a quarter of the time.
-optran 0 0 0 100n 10u 0
+* at once gives the same solution in a quarter of the time. The supplies are ramped in
+* over 2 us, since a transient that starts at full supply stops with a too small time
+* step at fast_hot and -40 C.
+optran 0 0 0 10n 10u 2u
 op
 let vcmref = v(vcm)
 let cmc = (v(midp) + v(midn))/2 - vcmref
