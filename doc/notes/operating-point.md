@@ -1,0 +1,46 @@
+# Operating point at fast_hot and -40 C
+
+Every AC bench needs a DC operating point of the whole chain first. On the PSP devices Newton's method never converges from a cold start, so ngspice goes on to gmin stepping, source stepping and, last, a transient from full supply (its own fallback, 100 ns steps for 10 us). At tt, slow_cold, fast_hot and the other crossings we ran, dynamic gmin stepping finds the point, and source stepping is needed about once a run.
+
+At fast_hot with the temperature at -40 C (1.26 V) the gain, stability and psrr benches failed. The gain bench stopped after 957 s with "Transient op failed, timestep too small" (trouble with node iref), the stability bench after 1234 s, and the psrr bench ran into its 10 min time-out.
+
+## What was seen
+
+In the failed gain run at that crossing (`signoff sim signoff/cahpga.toml gain --corner fast_hot --at temp=-40 --samples 0 -j 1`, in /work/runs/cross/gain_c4) gmin stepping failed at every one of the 20 settings, including 0 dB. Source stepping found most points, the transient fallback a few, and at settings 13, 14, 17 and 18 (coarse taps 24 and 32 dB) everything failed. The bench then printed the gain of the setting before, so the error showed as 2 and 4 dB.
+
+We then took setting 13 (24 + 2 dB) by hand, from the deck that signoff leaves in the run folder (decks p1 to p6 in /work/runs/conv/hand/gain_c4):
+
+| Deck | Result |
+|---|---|
+| transient from a 1 us supply ramp, 20 us | outputs settled by 10 us, 0.6185 and 0.6179 V, VCM 0.6300 V |
+| plain op with `.nodeset` of every node from that transient | converges by Newton in 3 s to the same point within 1 uV |
+| plain op with `.nodeset` from the end of a ramped `optran` | converges in 3 s to the same point |
+| `optran 0 0 0 10n 10u 2u` (supplies ramped over 2 us) | succeeds, gain 25.92 dB |
+| plain op started right after that `optran` | fails again, since each op starts cold |
+
+So the chain has one analog operating point there, it is the one the supply ramp reaches, and Newton holds it when started nearby. The failure is the solver's path from a cold start, not the circuit. The only other state is the comparator's SR latch, which holds either value with the clock low and does not load the chain.
+
+## The fix
+
+The gain and psrr benches set `optran 1 1 1 10n 10u 2u`. Newton, gmin stepping and source stepping still run first, so every corner where they converge keeps exactly the operating point it had before. Only the last fallback changes: its transient ramps the supplies in over 2 us instead of starting at full supply. The stability bench already went straight to the transient (`optran 0 0 0 ...`) and now ramps the supplies in the same way. No tolerance was changed.
+
+Each bench was then run with `signoff sim signoff/cahpga.toml BENCH --corner CORNER --samples 0 -j 1`, adding `--at temp=-40` for the cold crossing, on a machine shared with other runs. The run folders in /work/runs/conv are gain_c4, stability_c4, psrr_c4, gain_tt, stability_tt and psrr_tt.
+
+| Bench | Corner | Figures | Wall time |
+|---|---|---|---|
+| gain | fast_hot, -40 C | error 0.237 dB, bandwidth at 38 dB 6.63 MHz | 425 s |
+| gain | tt | error 0.094 dB, bandwidth at 38 dB 4.67 MHz | 125 s |
+| stability | fast_hot, -40 C | phase margin 60.9 and 61.7 deg, CMFB 53.2 and 49.8 deg (coarse, fine) | 200 s |
+| stability | tt | phase margin 74.7 and 73.8 deg, CMFB 55.8 and 53.0 deg (coarse, fine) | 194 s |
+| psrr | fast_hot, -40 C | time-out after 10 min, two of three trims done (68.9 and 58.1 dB) | 602 s |
+| psrr | tt | 59.3 dB (codes 511, 244 and 779) | 72 s |
+
+In the gain run at -40 C, 10 of the 21 operating points came from source stepping and 11 from the ramped transient, and none failed. Every setting now reads within 0.24 dB of its nominal gain. At tt all 21 came from gmin stepping, as before, so the tt figures are those of the old bench.
+
+The psrr bench is still open at this crossing. All 24 of its operating points fall through the failing stepping to the ramped transient, which costs about 25 s each, so the three trims do not fit in the 10 min time-out.
+
+## Caveats
+
+The end of a ramped `optran` is close to the operating point but not on it. At setting 13 the DAC reference node (IBDAC) ends at 0.586 V after 10 us against 0.531 V at the true point, and it drifts further with a longer `optran` (0.770 V after 40 us), although a real transient settles in 10 us. The gain comes out within 0.0002 dB of the true point. The DAC current is another matter: in the psrr run at -40 C the trim for +20 mV ran into code 0 with 0.25 V left at the output, although the dac bench (a transient) gives 29.3 mV of full scale at that crossing. The 58.1 dB in the table comes from that trim. A psrr figure taken from the ramped fallback is not to be trusted until the fallback lands on the true point.
+
+In the coarse stage the lead capacitor plates (`leadp` and `leadn` in coarse_network) have no DC path while the lead switches are off, at 24 and 32 dB. They are held only by the junction and channel leakage of the two off switches, which is tiny at -40 C, and by the simulator's 1e12 ohm shunt. Their level came out anywhere from 0.598 to 0.709 V between the transient, Newton and `optran` decks above. Every setting that failed outright had these plates floating. This does not change the signal, since the plate only couples to the output, but it makes the operating point harder to find. A weak tie of the plates to VCM while the lead is out would remove it, and would need the layout to follow.
