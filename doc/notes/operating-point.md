@@ -35,7 +35,7 @@ Each bench was then run with `signoff sim signoff/cahpga.toml BENCH --corner COR
 | psrr | fast_hot, -40 C | time-out after 10 min, two of three trims done (68.9 and 58.1 dB) | 602 s |
 | psrr | tt | 59.3 dB (codes 511, 244 and 779) | 72 s |
 
-In the gain run at -40 C, 10 of the 21 operating points came from source stepping and 11 from the ramped transient, and none failed. Every setting now reads within 0.24 dB of its nominal gain. At tt all 21 came from gmin stepping, as before, so the tt figures are those of the old bench.
+In the gain run at -40 C, 10 of the 21 operating points came from source stepping and 11 from the ramped transient, and none failed. Every setting now reads within 0.24 dB of its nominal gain. At tt all 21 came from gmin stepping, as before, so the tt figures are those of the old bench. The stability bench has no such path, because it always takes the transient. Its tt deck rerun by hand with the old unramped transient (/work/runs/conv/hand/stab_tt_old) gave phase margins of 75.0 and 73.9 deg and CMFB margins of 55.8 and 53.0 deg, so the ramp moved the coarse margin by 0.3 deg and the others by under 0.1 deg.
 
 The psrr bench is still open at this crossing. All 24 of its operating points fall through the failing stepping to the ramped transient, which costs about 25 s each, so the three trims do not fit in the 10 min time-out.
 
