@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit was drawn, by readers who had no part in it and worked
-concrete cases through it. Each finding below keeps its number. The last column says which run covers
-it and whether that run passes yet on the first-cut schematic.
+The plan was reviewed before any circuit was drawn (DR-1 to DR-10), again before the coarse stage was
+drawn (DR-11 to DR-14), and a third time from the plan and the specification alone (DR-15 to DR-18), each
+time by readers who had no part in it and worked concrete cases through it. Each finding keeps its number.
+The last column says which run covers it and whether that run passes now, with the coarse stage extracted
+unless the entry says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +20,7 @@ it and whether that run passes yet on the first-cut schematic.
      - CMFB on the second-stage sinks only leaves the first-stage common mode to a mirror ratio; 1 % of mirror error moves it by about 0.1 V at slow_cold.
      - serious
      - CMFB drives part of the first-stage PMOS loads, so one loop sets both common modes.
-     - Rows ``opamp_load_mismatch_shift`` and ``opamp_load_mismatch_saturation`` (opamp_op bench, 10 mV of delvto on one load, tt and slow_cold), and the CMFB phase-margin rows. Passes on the schematic at tt and slow_cold: first-stage shift 9.2 and 8.9 mV, no device out of saturation; CMFB margins 48 to 51 deg at every corner. A hand run at fast_hot (not a row) shows three cascode devices in triode, listed in the op-amp notes.
+     - Rows ``opamp_load_mismatch_shift`` and ``opamp_load_mismatch_saturation`` (opamp_op bench, 10 mV of delvto on one load, tt and slow_cold), and the CMFB phase-margin rows. Now at every corner. Passes: first-stage shift near 2 mV and every device saturated with 58 to 62 mV of margin at tt, slow_cold and fast_hot; CMFB margins 51 to 57 deg. At the crossings (hand runs of the opamp_op bench) two to five devices leave saturation, which stands in the pending list.
    * - DR-2
      - A binary search restarted from a held code wraps or overflows the register, and in normal mode fires a 256 step mid-frame.
      - serious
@@ -33,7 +35,7 @@ it and whether that run passes yet on the first-cut schematic.
      - The feedback-path capacitor left in at 32 dB and the tap switch resistance cut the 38 dB bandwidth to 0.99 MHz on paper at slow_cold.
      - margin
      - Lead capacitor switched in with the 0, 8 and 16 dB taps only, op-amp GBW floor of 80 MHz at slow_cold.
-     - Gain bench (1.2 MHz or more at slow_cold) and stability bench (60 deg or more at 0 dB). Passes on the schematic: 2.95, 2.97 and 3.04 MHz at tt, slow_cold and fast_hot; stage margins 63.6 deg or more. The extracted coarse stage is not drawn yet.
+     - Gain bench (1.2 MHz or more at slow_cold) and stability bench (60 deg or more at 0 dB). Passes: 4.67 to 4.71 MHz extracted and 2.95 to 3.03 MHz on the schematic (the extraction leaves the rsil bodies floating, pending list); stage margins 63.7 deg or more at the corners and 60.9 deg at fast_hot -40 C.
    * - DR-5
      - A normal-mode window of 64 clocks reads the phase of a 200 kHz tone, so the code wanders.
      - stretch row
@@ -48,12 +50,12 @@ it and whether that run passes yet on the first-cut schematic.
      - CI time had no room at an unmeasured 10 min per calibration run.
      - serious
      - One calibration run budgeted at 6 min on one core, timed at slow_cold; short benches for faults.
-     - Measured time of one cal run at slow_cold, and the CI wall time printed at the end of ``.ci/run``. Over budget by 7 %: one calibration at slow_cold took 6 min 24 s on one core under ``signoff sim`` (6 min 10 s at tt). The whole CI run took 2808 s on 8 cores, over the 30 min aim.
+     - Measured time of one cal run, and the CI wall time printed at the end of ``.ci/run``. A clock gate that clocks the comparator only on counted edges cut a run to about a fifth, and the wait for the DAC gate line added 7 us of cheap transient. One run now takes 354 to 381 s with the extracted stage on a busy machine, near the 6 min budget (pending list).
    * - DR-8
      - DAC and load gate lines decoupled to AVSS leave the supply rejection near 16 dB while the DAC cancels 20 mV.
      - serious
      - DAC gate and cascode lines and load gate lines referenced and decoupled to AVDD; the psrr bench also trims against 20 mV of each sign.
-     - psrr bench at tt on the schematic, 48 dB or more at all three trims. Passes on the schematic at tt: 66.0 dB at the midscale trim and 51.1 dB at both 20 mV trims. The 20-sample row on the extracted stage is pending.
+     - psrr bench, 48 dB or more at all three trims, and the 20-sample row on the extracted stage. Passes: 59.3 dB at tt with nominal devices and 57.4 dB in the worst of 20 samples, so the 55 dB stretch row is met too; 50.0 dB at slow_cold 85 C (hand run).
    * - DR-9
      - A 1.0 uA DAC unit leaves only 23.4 mV of full scale where rsil is low and cold.
      - margin
@@ -63,4 +65,44 @@ it and whether that run passes yet on the first-cut schematic.
      - The residual budget left out the last step's DNL and the tail of the first 256 step.
      - margin
      - Budget carries (1 + DNL) LSB; S chosen from the step response at slow_cold.
-     - cal bench at slow_cold prints the code after each step; residual rows at every corner and sample. Passes on the schematic: at slow_cold the codes run 256, 128, 192, 160, 176, 184, 188, 190, 191 for +20 mV, and every corner and five mismatch samples at tt stay within 6.3 mV and 9.1 us.
+     - cal bench prints the code after each step; residual rows at every corner and sample. Passes: every corner, five mismatch samples at tt and the crossings stay within 6 mV and 12.6 us; the noise is counted in DR-13.
+   * - DR-11
+     - S chosen at one corner from a small-signal argument; the recovery from a clipped output after the first 256-LSB step is measured nowhere, and a search 2 LSB short of that step can end 3 LSB off.
+     - serious
+     - S from the large-step response at every corner and the crossing, at the slowest; runs 2 LSB short of the 256-LSB step at that corner, and one 2 LSB short of the 128-LSB step.
+     - Step bench and rows ``calibration_hot_high_rsil_residual`` and ``_time`` at slow_cold 85 C. S = 24 from the slowest recovery (23 clocks at the crossing). Passes: the searches 2 LSB short of the step end at codes 259 and 767 with 5.79 and 3.13 mV, and the one 2 LSB short of the 128-LSB step (11.46 mV) at code 385 with 3.07 mV. Those runs used the DAC before the LSB bias change, whose larger LSB moved the row offsets out to about 24.3 mV.
+   * - DR-12
+     - An early fall restores a stale code after normal mode has tracked a drift, and the quoted gap left out the settling after the last step.
+     - serious
+     - The register is copied on every fast-mode rise and an early fall restores that copy; a fall in normal mode only holds; the gap is 10 S + 18 W cycles.
+     - Controller testbench cases "completed search and drift" and "fast gaps cut short". Passes: 473 checks, none failed.
+   * - DR-13
+     - The residual budget at high rsil and 85 C does not close once the correlated decision noise is counted.
+     - serious
+     - Budget with the noise at the corners and the crossing; the noiseless crossing is a project row, the noise-inclusive figure stands in the pending list.
+     - decision_noise bench and the residual budget notes. Open: 11.8 to 14.3 mV at the corners and 16.2 mV at the crossing with the defaults, 14.9 mV with WINDOW = 8 (estimate, not run).
+   * - DR-14
+     - LVS cannot match a schematic that carries wire-load estimates or leaves the dummies out.
+     - moderate
+     - Estimates of the drawn stage in a subcircuit of their own beside the bare cell; dummies as instances; string ends as ports so the loop is broken outside the cell.
+     - Sign-off of the coarse stage (DRC, LVS, extraction and its gain rows). Passes: SIGNOFF PASS, and the stability bench runs on the extracted stage.
+   * - DR-15
+     - A supply ramp at 0 dB with calibration idle can leave both op-amps with their outputs at 0 V, the input pair off and the first stage pulled to AVDD.
+     - serious
+     - Start-up devices pull the first-stage outputs down while both op-amp outputs sit near AVSS.
+     - Row ``startup_common_mode`` at every corner. Already handled when the case was raised. Passes: 13.6 to 47.7 mV at the corners and 12.1 to 58.5 mV at the crossings (hand runs), against 100 mV.
+   * - DR-16
+     - A gap that ends before DCOC_DONE leaves a half-searched code and the gain forced to 38 dB for the whole frame.
+     - serious
+     - An early fall releases GAIN and restores the saved code on the edge that sees it; the minimum calibration time is given with the timing.
+     - Controller testbench case "fast gaps cut short" (a fall after each step). Fixed. Passes: code, taps, DONE and COMP_EN right on the edge of the fall and 50 clocks later.
+   * - DR-17
+     - Calibration runs only at +-20 mV cannot show the settling error that turns the second decision, because after the first step the tail has the same sign as the error.
+     - serious
+     - Runs of both signs 2 LSB short of the 256-LSB step at the slowest corner, and S chosen from them.
+     - Same rows and runs as DR-11. Fixed.
+   * - DR-18
+     - The residual budget exceeds 15 mV with high rsil at 85 C, which the corners leave out, and it omits noise.
+     - serious
+     - Budget at that crossing with 3 sigma noise; larger MSB units, a lower comparator offset and longer last windows.
+     - Same as DR-13. Still open and in the pending list, with 16.2 mV as the best figure.
