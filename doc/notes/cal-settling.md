@@ -33,11 +33,11 @@ Both responses have the same shape. The output leaves clipping with a time const
 
 The tail comes from the DAC gate line. A scratch copy of the deck of the negative step run (vos=-0.0232, one-LSB step at 13 us) that also saves the DAC bias nodes, run by hand and kept out of the project, shows biasg 0.84 mV low 0.7 us after the step and coming back with the same 1 us, while biasc dips 3 mV within 0.2 us. At the code step IDACP and IDACN jump by 11 mV in opposite directions for about 0.1 us, and that kick reaches the gate line through the unit cascodes and sources. With the units six times larger the gate line carries six times the gate area and recovers that much slower, as the 7.1 to 7.5 us of startup settling also shows. One millivolt on biasg is about 2 LSB at a 256-LSB code, so 0.5 mV left 24 clocks after the step matches the 1.2 LSB that the bench reads.
 
-The tail always lies beyond the final value, on the far side from the clipped start. For a first step that overshoots zero, as in the runs two LSB short of one step, it pushes the output away from zero and makes the next decision safer. In the cal runs at these offsets (below) the output 24 clocks after the first step sat at -22.4 mV (+22.7 mV for the negative offset), against a final value near -14 mV. A first step that leaves the output on the same side as the clipped start is the risky case. If the final value is under about 1.2 LSB, the tail holds the output on the wrong side of zero at the first decision, and the later steps cannot undo that. That case (an offset near 257 LSB) has not been run.
+The tail always lies beyond the final value, on the far side from the clipped start. For a first step that overshoots zero, as in the runs two LSB short of one step, it pushes the output away from zero and makes the next decision safer. In the cal runs at these offsets (below) the output 24 clocks after the first step sat at -22.4 mV (+22.7 mV for the negative offset), against a final value near -14 mV. A first step that leaves the output on the same side as the clipped start is the risky case. If the final value is under about 1.2 LSB, the tail holds the output on the wrong side of zero at the first decision, and the later steps cannot undo that. The runs one LSB beyond one step (below) show exactly this.
 
 ## Choice
 
-SETTLE = 24 was chosen on the earlier circuit, where the crossing recovered to half an LSB in 23 clocks and 0.37 LSB was left at the first sample of the next window. With the enlarged DAC units the crossing now needs 41 clocks, and 1.2 LSB is left at 24 clocks, so the half-LSB rule is no longer met there. We have not changed SETTLE. The case that the tail can now turn into a wrong decision is the one in the previous paragraph, and it has to be settled before we decide between a longer wait and a faster gate line.
+SETTLE = 24 was chosen on the earlier circuit, where the crossing recovered to half an LSB in 23 clocks and 0.37 LSB was left at the first sample of the next window. With the enlarged DAC units the crossing now needs 41 clocks, and 1.2 LSB is left at 24 clocks, so the half-LSB rule is no longer met there. We have not changed SETTLE. An offset one LSB beyond the first step now ends two codes off, and out of the residual band for the negative sign (below), so either the wait after the first step or the recovery of the gate line has to change. The choice between them is open.
 
 | SETTLE = 24, WINDOW = 4 | Clocks | Time at 20 MHz |
 |---|---|---|
@@ -56,6 +56,17 @@ The hard case for the first decision is an offset 2 LSB short of one 256-LSB ste
 | `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=-0.0232 -j 1` | 768, 640, 704, 736, 752, 760, 764, 766, 767 | 767 | 3.13 mV | 12.50 us | 1.375 mA | 378 s |
 
 In both runs the decision after the first step goes the right way (back up from 256, back down from 768), and the search ends one code from the trip point.
+
+## Runs one LSB beyond one step
+
+These offsets leave the output about one LSB on the clipped side of zero after the first step, by the step runs above (3.1 LSB further than the offsets of the rows, at 85 uV a code). They are not in any row.
+
+| Run, extracted coarse stage | Codes after each step | Final code | Residual | Time to 15 mV | Idd | Wall time |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=0.02333 -j 1` | 256, 384, 320, 288, 272, 264, 260, 258, 257 | 257 | 13.70 mV | 14.57 us | 1.373 mA | 413 s |
+| `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=-0.02347 -j 1` | 768, 640, 704, 736, 752, 760, 764, 766, 767 | 767 | 18.03 mV | none (outside the band at the end) | 1.373 mA | 410 s |
+
+Both searches went the wrong way after the first step. The right codes are near 255 and 769, and the later steps can only come back to one code short of the first step, so both end two codes off. The negative run fails the 15 mV band (post.log: "cal_measure: output outside the 15 mV band at the end of the run"), and its last step also crosses the 767/768 carry. The positive run stays inside the band by 1.3 mV. In cal.dat the comparator was enabled from 11.60 to 11.80 us for the first window after the step, and over that window vdiff was -1.4 to -0.2 mV for +23.33 mV (+1.7 to +0.5 mV for -23.47 mV). It crossed zero only at 11.83 us on its way to the final value of about one LSB on the other side. That is the gate line tail of the step runs, still 1.2 LSB 24 clocks after the step.
 
 ## Calibration at the crossings
 
