@@ -48,7 +48,7 @@ The cal bench uses 24 by default and drops DCOC_VALID at the end of the minimum 
 
 ## Runs two LSB short of one step
 
-The hard case for the first decision is an offset 2 LSB short of one 256-LSB step at the slowest crossing. The offsets below leave the output 2.1 to 2.2 LSB beyond zero after the first step, by the step runs above. They include the chain's own offset, which is why the two signs differ. They are the offsets of the rows calibration_hot_high_rsil_residual and calibration_hot_high_rsil_time.
+The rows calibration_hot_high_rsil_residual and calibration_hot_high_rsil_time take an offset 2 LSB short of one 256-LSB step at the slowest crossing, which was the hard case for the first decision on the earlier circuit. With the slow tail of the gate line it is now the easier side (above). The offsets below leave the output 2.1 to 2.2 LSB beyond zero after the first step, by the step runs above. They include the chain's own offset, which is why the two signs differ.
 
 | Run, extracted coarse stage | Codes after each step | Final code | Residual | Time to 15 mV | Idd | Wall time |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ These offsets leave the output about one LSB on the clipped side of zero after t
 | `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=0.02333 -j 1` | 256, 384, 320, 288, 272, 264, 260, 258, 257 | 257 | 13.70 mV | 14.57 us | 1.373 mA | 413 s |
 | `signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=-0.02347 -j 1` | 768, 640, 704, 736, 752, 760, 764, 766, 767 | 767 | 18.03 mV | none (outside the band at the end) | 1.373 mA | 410 s |
 
-Both searches went the wrong way after the first step. The right codes are near 255 and 769, and the later steps can only come back to one code short of the first step, so both end two codes off. The negative run fails the 15 mV band (post.log: "cal_measure: output outside the 15 mV band at the end of the run"), and its last step also crosses the 767/768 carry. The positive run stays inside the band by 1.3 mV. In cal.dat the comparator was enabled from 11.60 to 11.80 us for the first window after the step, and over that window vdiff was -1.4 to -0.2 mV for +23.33 mV (+1.7 to +0.5 mV for -23.47 mV). It crossed zero only at 11.83 us on its way to the final value of about one LSB on the other side. That is the gate line tail of the step runs, still 1.2 LSB 24 clocks after the step.
+Both searches went the wrong way after the first step. The right codes are near 255 and 769, and the later steps can bring the code back only to one code from 256 (or 768), so both end two codes off. The negative run fails the 15 mV band (post.log: "cal_measure: output outside the 15 mV band at the end of the run"), and its last step also crosses the 767/768 carry. The positive run stays inside the band by 1.3 mV. In cal.dat the comparator was enabled from 11.60 to 11.80 us for the first window after the step, and over that window vdiff was -1.4 to -0.2 mV for +23.33 mV (+1.7 to +0.5 mV for -23.47 mV). It crossed zero only at 11.83 us on its way to the final value of about one LSB on the other side. That is the gate line tail of the step runs, still 1.2 LSB 24 clocks after the step.
 
 ## Calibration at the crossings
 
