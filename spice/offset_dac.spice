@@ -27,8 +27,11 @@ xcas OUT BIASC node AVDD sg13_lv_pmos w=10u l=1u ng=1 ; VSG of the eight mid par
 * bias from the IBDAC sink, ten units in one stack
 xrefsrc refmid biasg AVDD AVDD sg13_lv_pmos w=122.5u l=24.5u ng=10 ; ten unit sources
 xrefcas biasg biasc refmid AVDD sg13_lv_pmos w=100u l=1u ng=10 ; ten unit cascodes
-xrcas biasg biasc AVSS rsil w=0.5u l=42u b=19 ; 11.4 k, unit source Vsd 0.28 V
-xrlsb biasc IBDAC AVSS rsil w=0.5u l=73u b=9 ; 10 k, splits LSB-path headroom
+* Both drops are rsil and grow by 45 % from slow_cold to slow at 85 C, where
+* xmid7 and an LSB part share only 0.24 V between unit15 and the outputs.
+* The drops are kept small so that this stack, not the unit source, gets the room.
+xrcas biasg biasc AVSS rsil w=0.5u l=51u b=9 ; 7.1 k, unit source vds 26 mV over vdsat at slow_cold
+xrlsb biasc IBDAC AVSS rsil w=0.5u l=51u b=9 ; 7.1 k, LSB part vds 0.09 V at slow 1.14 V 85 C
 
 * gate lines decoupled to AVDD
 xcapg AVDD biasg cap_cmim w=60u l=60u ; 5.4 pF, VSG ripple 0.6 % at 1 MHz
@@ -102,7 +105,7 @@ xsteert13 DVDD DVSS T13 msb13 IDACP IDACN offset_dac_steer
 xsteert14 DVDD DVSS T14 msb14 IDACP IDACN offset_dac_steer
 
 * sixteenth unit, its cascode split eight ways
-* xmid7 feeds the LSB segment and sits 0.12 V lower in vds than the parts that
+* xmid7 feeds the LSB segment and sits 0.17 V lower in vds than the parts that
 * reach the outputs, so it is drawn 1.4 % wider to carry the same current.
 xsrc15 unit15 biasg AVDD AVDD sg13_lv_pmos w=12.25u l=24.5u ng=1 ; same as MSB source
 xmid0 mid0 biasc unit15 AVDD sg13_lv_pmos w=5.66u l=5.66u ng=1 ; one cascode finger, 32 um2
