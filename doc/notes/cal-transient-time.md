@@ -6,13 +6,14 @@ The cal bench simulates the whole circuit from a supply ramp through one idle ga
 |---|---|---|---|
 | supply ramp, bias and CMFB start-up | 0 | 1 us | none |
 | RST_N released | 1.5 us | | none |
-| clock starts | 1.80 us | | 20 MHz |
-| DCOC_VALID rises, 10 ns after a rising edge | 2.01 us | | |
-| DCOC_DONE (9 S + 18 W clocks) | 16.45 us | | |
-| DCOC_VALID falls (10 S + 18 W clocks) | 17.61 us | | |
-| residual read, DCOC_VALID low | 18.11 us | 19.11 us | |
+| DAC gate line settled (startup bench, dac_gate_settle) | 7.1 to 7.5 us | | none |
+| clock starts | 8.80 us | | 20 MHz |
+| DCOC_VALID rises, 10 ns after a rising edge | 9.01 us | | |
+| DCOC_DONE (9 S + 18 W clocks) | 23.45 us | | |
+| DCOC_VALID falls (10 S + 18 W clocks) | 24.61 us | | |
+| residual read, DCOC_VALID low | 25.11 us | 26.11 us | |
 
-With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
+The wait for the gate line costs little, because without a clock the time steps are long. With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
 
 ## Where the time goes
 
@@ -91,3 +92,7 @@ The XSPICE bridge on the clock takes part. The step bench, which has no A device
 All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 2.45, 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop. The looser settings have not been run with the narrowed enable.
 
 Only the configuration's tolerances (reltol 1e-4, and trtol 1 as ngspice sets it for XSPICE) have run every case without a stop, here and in the first circuit's CI, so the committed deck keeps them and takes the logic's clock straight from CLK. The faster set needs the cause of the stops found first, and the clock bridge is where to look. Until then a cal run costs about 170 time points per clock cycle.
+
+## Clock gate and the later enable
+
+With the comparator clocked through the logic's clock gate and DCOC_VALID at 9.01 us, one run on the extracted coarse stage took 341 s of analysis at fast_hot +20 mV (26,703 accepted time points), and 354 to 381 s at tt (nominal and mismatch samples 1 and 2, -20 mV) and at slow_cold 85 C, with six to eight other ngspice runs on the 8-core machine (`signoff sim signoff/cahpga.toml cal --corner C --samples 0 --at vos=V -j 1`). At slow_cold +20 mV on the schematic, before the enable moved, the gate alone cut a run from 482 s to 58 s (controller notes).
