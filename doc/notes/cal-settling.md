@@ -33,11 +33,15 @@ Both responses have the same shape. The output leaves clipping with a time const
 
 The tail comes from the DAC gate line. A scratch copy of the deck of the negative step run (vos=-0.0232, one-LSB step at 13 us) that also saves the DAC bias nodes, run by hand and kept out of the project, shows biasg 0.84 mV low 0.7 us after the step and coming back with the same 1 us, while biasc dips 3 mV within 0.2 us. At the code step IDACP and IDACN jump by 11 mV in opposite directions for about 0.1 us, and that kick reaches the gate line through the unit cascodes and sources. With the units six times larger the gate line carries six times the gate area and recovers that much slower, as the 7.1 to 7.5 us of startup settling also shows. One millivolt on biasg is about 2 LSB at a 256-LSB code, so 0.5 mV left 24 clocks after the step matches the 1.2 LSB that the bench reads.
 
+A second probe (`signoff sim signoff/cahpga.toml step --corner slow_cold --samples 0 --at temp=85 --at vos=0.02423 --at t_lsb=16e-6 --at t_stop=17.5e-6`, after the LSB bias change in the DAC notes, with the bias nodes saved in a hand copy of its deck) found where the kick enters. When the coarse outputs leave clipping their common mode moves, and the op-amp sinks pull VBN up by 9 mV for about 0.1 us. The DAC's reference sink (xsd in the bias block) sat on VBN, so it drew extra current for that time, IBDAC fell by 6.7 mV, and the charge it took from the gate line came back with the line's 1 us. The IDACP and IDACN jumps are a symptom of the same step and not the path. Larger decoupling on biasc and IBDAC made it worse (1.92 LSB left after 24 clocks, against 1.24), because they only slow the line further.
+
+The sink now has its own 9.6 kohm and 0.6 pF filter from the reference diode (VBDAC in the bias block). A kick on VBN reaches the diode only through xfn, divided by about 0.4, and the same step run leaves 0.49 LSB after 24 clocks and first stays within half an LSB after 28 clocks. The cal run one LSB beyond the step at -24.66 mV, which failed before, now goes the right way after the first step and ends at code 769 with 3.24 mV (`signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=-0.02466`). The gate line still settles from the supply ramp in 6.97 us at slow_cold (startup bench).
+
 The tail always lies beyond the final value, on the far side from the clipped start. For a first step that overshoots zero, as in the runs two LSB short of one step, it pushes the output away from zero and makes the next decision safer. In the cal runs at these offsets (below) the output 24 clocks after the first step sat at -22.4 mV (+22.7 mV for the negative offset), against a final value near -14 mV. A first step that leaves the output on the same side as the clipped start is the risky case. If the final value is under about 1.2 LSB, the tail holds the output on the wrong side of zero at the first decision, and the later steps cannot undo that. The runs one LSB beyond one step (below) show exactly this.
 
 ## Choice
 
-SETTLE = 24 was chosen on the earlier circuit, where the crossing recovered to half an LSB in 23 clocks and 0.37 LSB was left at the first sample of the next window. With the enlarged DAC units the crossing now needs 41 clocks, and 1.2 LSB is left at 24 clocks, so the half-LSB rule is no longer met there. We have not changed SETTLE. An offset one LSB beyond the first step now ends two codes off, and out of the residual band for the negative sign (below), so either the wait after the first step or the recovery of the gate line has to change. The choice between them is open.
+SETTLE = 24 was chosen on the earlier circuit, where the crossing recovered to half an LSB in 23 clocks and 0.37 LSB was left at the first sample of the next window. With the enlarged DAC units the crossing needed 41 clocks and left 1.2 LSB at 24 clocks, so an offset one LSB beyond the first step ended two codes off, out of the residual band for the negative sign (below). With the DAC sink's own filter it needs 28 clocks and leaves 0.49 LSB, so the half-LSB rule is met only narrowly there, and the pending list keeps it. We have kept SETTLE at 24, because every clock added to S adds ten to the minimum gap, and the run one LSB beyond the step at -24.66 mV now passes. The rows run both signs. The project rows hold the offsets of both cases, scaled to the DAC's new LSB.
 
 | SETTLE = 24, WINDOW = 4 | Clocks | Time at 20 MHz |
 |---|---|---|
