@@ -70,7 +70,7 @@ unless the entry says schematic.
      - S chosen at one corner from a small-signal argument; the recovery from a clipped output after the first 256-LSB step is measured nowhere, and a search 2 LSB short of that step can end 3 LSB off.
      - serious
      - S from the large-step response at every corner and the crossing, at the slowest; runs 2 LSB short of the 256-LSB step at that corner, and one 2 LSB short of the 128-LSB step.
-     - Step bench and rows ``calibration_hot_high_rsil_residual`` and ``_time`` at slow_cold 85 C. S = 24 from the slowest recovery (23 clocks at the crossing). Passes: the searches 2 LSB short of the step end at codes 259 and 767 with 5.79 and 3.13 mV, and the one 2 LSB short of the 128-LSB step (11.46 mV) at code 385 with 3.07 mV. Those runs used the DAC before the LSB bias change, whose larger LSB moved the row offsets out to about 24.3 mV.
+     - Step bench and rows ``calibration_hot_high_rsil_residual``, ``_time`` and ``_short_residual`` at slow_cold 85 C. S = 24 from the slowest recovery on the first circuit. The larger DAC units then gave the first step a 1 us tail through the DAC reference sink on VBN, and an offset one LSB beyond the step ended two codes off with 18.0 mV. With the sink filtered on its own the crossing leaves 0.49 LSB after 24 clocks (28 clocks to half an LSB, pending list), and the run one LSB beyond the step ends at code 769 with 3.24 mV. The case 2 LSB short of the 128-LSB step ended at code 385 with 3.07 mV before the LSB bias change. The CI run gives the rows.
    * - DR-12
      - An early fall restores a stale code after normal mode has tracked a drift, and the quoted gap left out the settling after the last step.
      - serious
@@ -100,7 +100,7 @@ unless the entry says schematic.
      - Calibration runs only at +-20 mV cannot show the settling error that turns the second decision, because after the first step the tail has the same sign as the error.
      - serious
      - Runs of both signs 2 LSB short of the 256-LSB step at the slowest corner, and S chosen from them.
-     - Same rows and runs as DR-11. Fixed.
+     - Same rows and runs as DR-11. Fixed: the runs of both signs found the first-step tail, which the DAC sink's own filter cut from 1.24 to 0.49 LSB; the narrow margin is in the pending list.
    * - DR-18
      - The residual budget exceeds 15 mV with high rsil at 85 C, which the corners leave out, and it omits noise.
      - serious
