@@ -137,7 +137,8 @@ xsteerb2 DVDD DVSS B2 lsb4 IDACP IDACN offset_dac_steer
 xsteerb1 DVDD DVSS B1 lsb2 IDACP IDACN offset_dac_steer
 xsteerb0 DVDD DVSS B0 lsb1 IDACP IDACN offset_dac_steer
 
-* The last LSB part is dumped to AVSS through a switch held on, so that its
-* drain sits near the others and the split stays even.
+* The last LSB part is dumped to AVSS through a switch held on. Its drain sits
+* 0.2 to 0.6 V below the others, so the split stays even only while the LSB
+* parts are saturated.
 xdump AVSS AVSS dump dump sg13_lv_pmos w=2u l=0.13u ng=1 ; matches steering switch
 .ends offset_dac

@@ -1,6 +1,6 @@
 # Offset DAC
 
-The DAC steers 1023/64 units of 1.1 uA between IDACP and IDACN, which land at tap t32 of the two coarse strings. Fifteen cascoded PMOS units are steered by T[14:0]. The sixteenth unit source feeds eight matched cascode fingers, seven steered by M[6:0] and the eighth feeding the LSB segment. That part is split eight ways by a third level of PMOS fingers, of which four, two and one are steered by B[2], B[1] and B[0], and the last is dumped to AVSS through a switch held on so that its drain sits near the others.
+The DAC steers 1023/64 units of 1.1 uA between IDACP and IDACN, which land at tap t32 of the two coarse strings. Fifteen cascoded PMOS units are steered by T[14:0]. The sixteenth unit source feeds eight matched cascode fingers, seven steered by M[6:0] and the eighth feeding the LSB segment. That part is split eight ways by a third level of PMOS fingers, of which four, two and one are steered by B[2], B[1] and B[0], and the last is dumped to AVSS through a switch held on.
 
 The bias comes from the 11 uA IBDAC sink through a ten-unit reference stack. Two rsil resistors of 7.1 k in the reference leg set the cascode gate (biasc) 0.08 V below the source gate (biasg) at tt and the LSB gate (IBDAC) another 0.08 V down. All three lines are decoupled to AVDD with 5.4 pF each, so that a unit's gate-source voltage follows AVDD ripple. Each steering pair sits in its own n-well tied to its source, because with the well on AVDD the body effect left the on switch in weak inversion at slow_cold.
 
@@ -30,7 +30,7 @@ From a hand operating point of the dac bench deck at code 7 (IDACP 0.600 V, IDAC
 
 ## Matching
 
-An MSB carry compares one unit with the sixteenth, which feeds everything below it, so its DNL is 64 times the difference of two unit currents. At gm/I near 8 a unit of W L = 50 um2 matched to about 0.28 % (Vth and current factor together), which gave an MSB-carry sigma near 0.25 LSB and -0.60 LSB in the worst of 20 samples. The plan's three times the area brought the worst of 20 samples of the dac bench to -0.362 and +0.452 LSB, both on MSB carries, against 0.35 LSB. The unit sources are now six times the first area (12.25/24.5 um), with the same W/L, so the same gm/I and the same 60 mV of margin on the source at slow_cold. For the same seeds every MSB-carry error scales by the square root of the area ratio, 0.71.
+An MSB carry compares one unit with the sixteenth, which feeds everything below it, so its DNL is 64 times the difference of two unit currents. At gm/I near 8 a unit of W L = 50 um2 matched to about 0.28 % (Vth and current factor together), which gave an MSB-carry sigma near 0.25 LSB and -0.60 LSB in the worst of 20 samples. The plan's three times the area brought the worst of 20 samples of the dac bench to -0.362 and +0.452 LSB, both on MSB carries, against 0.35 LSB. The unit sources are now six times the first area (12.25/24.5 um), with the same W/L, so the same gm/I. Their vds is 26 mV over vdsat at slow_cold (see LSB headroom). For the same seeds every MSB-carry error scales by the square root of the area ratio, 0.71.
 
 A middle carry compares one middle part with the seven LSB parts below it. The middle parts went from 16 to 32 um2. The eighth middle part (xmid7) feeds the LSB segment, whose parts need 0.12 V of vds, so its own vds is 0.12 to 0.17 V lower than that of the parts that go straight to the outputs. It carried 1 % less current, which showed as +0.09 LSB on every middle carry in the first circuit. It is now drawn 1.4 % wider, which left -0.02 LSB at tt, +0.02 at slow_cold and -0.02 at fast_hot with the first bias resistors (11.7 k and 10 k).
 
