@@ -79,6 +79,8 @@ The earlier bench took the chain gain from the first two points of a DC sweep of
 
 The psrr bench trims the code by binary search at 38 dB, with no input offset and with 20 mV of each sign, then runs AC on AVDD and on the input at 1 MHz. At tt on the schematic, nominal devices, it gives 66.0 dB at the midscale trim and 51.1 dB at both 20 mV trims (codes 245 and 778), so the DAC units carrying 20 mV of correction set the worst case. The design target is 48 dB.
 
+With the 7.1 k bias resistors, `signoff sim signoff/cahpga.toml psrr --corner tt --samples 0 -j 1` (extracted coarse stage, r1_psrr_tt) gives 65.3 dB at the midscale trim and 57.7 and 57.3 dB at the 20 mV trims (codes 254 and 769). The same run with `--schematic` (r1_psrr_tt_schematic) gives 64.7 dB and 57.7 dB at both. The bench with the first resistors was not rerun, so these figures do not say how much of the change from 51.1 dB comes from the resistors and how much from changes elsewhere in the chain since then.
+
 ## Design notes
 
 - Neither direct Newton, gmin stepping nor source stepping found the operating point of the whole chain at 0 dB (singular matrix at nodes inside the coarse strings). The singular nodes all lie between two rsil segments. With `rshunt=1e12` in the simulator options (0.6 pA at mid-supply, far below any current of interest) dynamic gmin stepping converges in about 3 s and gives the same outputs to 1 uV. The psrr bench still starts each op with `optran 0 0 0 100n 10u 0`, which is settled after 10 us (10, 20 and 40 us agree to 1e-11 V, 2 us is 9 uV off).
