@@ -97,4 +97,6 @@ When the units were made six times larger the cal bench still raised DCOC_VALID 
 
 The startup bench now reads the last exit of biasg from a 0.25 mV band around its value at 40 us. On the schematic DAC, with the coarse stage extracted, it settles 7.08 us after the start of the ramp at slow_cold, 7.39 us at tt and 7.52 us at fast_hot (`signoff sim signoff/cahpga.toml startup --corner C --samples 0`). The cal bench raises DCOC_VALID at 9.01 us and the step bench steps at 10 us, and the row dac_gate_settle holds the figure to 8.5 us. With that, fast_hot calibrates to code 265 and 1.61 mV at +20 mV and to code 759 and 4.78 mV at -20 mV (extracted coarse stage, `signoff sim signoff/cahpga.toml cal --corner fast_hot --samples 0 --at vos=V`).
 
+The same slow line also turns any short change of the reference current into a tail of about 1 us. The reference sink in the bias block sat on VBN, which the op-amp sinks kick by 9 mV when the outputs leave clipping, and the first step of a search then left 1.2 LSB at the next decision at slow_cold 85 C. The sink now has its own filter from the reference diode (VBDAC), which cut that to 0.49 LSB (cal settling notes).
+
 The wait is a power-up requirement of the macro, and the datasheet gives it: the first DCOC_VALID after power-up must come at least 8 us after AVDD and IREF are up. Calibrations in later idle gaps see a settled line. A faster line would need a buffer on biasg with its own stability and noise, or smaller units and a worse DNL, and neither was tried.
