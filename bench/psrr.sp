@@ -4,9 +4,6 @@ cahpga input-referred supply rejection at 1 MHz and 38 dB, DAC trimmed to null t
 .include $ROOT/bench/fixture.spice
 
 .control
-* At fast_hot and -40 C gmin and source stepping fail and ngspice's own transient
-* fallback stops with a too small time step, so the fallback ramps the supplies in.
-optran 1 1 1 10n 10u 2u
 op
 let level = v(dvdd)
 set level = "$&level"

@@ -80,7 +80,7 @@ unless the entry says schematic.
      - The residual budget at high rsil and 85 C does not close once the correlated decision noise is counted.
      - serious
      - Budget with the noise at the corners and the crossing; the noiseless crossing is a project row, the noise-inclusive figure stands in the pending list.
-     - decision_noise bench and the residual budget notes. Open: 11.8 to 14.3 mV at the corners and 16.2 mV at the crossing with the defaults, 14.9 mV with WINDOW = 8 (estimate, not run).
+     - decision_noise bench and the residual budget notes. Open: 11.9 to 14.4 mV at the corners and 16.3 mV at the crossing with the defaults, 15.0 mV with WINDOW = 8 (estimate, not run).
    * - DR-14
      - LVS cannot match a schematic that carries wire-load estimates or leaves the dummies out.
      - moderate
@@ -105,4 +105,4 @@ unless the entry says schematic.
      - The residual budget exceeds 15 mV with high rsil at 85 C, which the corners leave out, and it omits noise.
      - serious
      - Budget at that crossing with 3 sigma noise; larger MSB units, a lower comparator offset and longer last windows.
-     - Same as DR-13. Still open and in the pending list, with 16.2 mV as the best figure.
+     - Same as DR-13. Still open and in the pending list, with 16.3 mV as the best figure.
