@@ -20,30 +20,36 @@ cahpga is a self-calibrating baseband programmable gain amplifier, a hard macro 
 
 ## Results
 
-Every figure below comes from the SPICE schematic (no block is drawn yet), with the kit's models, run by `signoff sim` at the corner named. None comes from an extracted layout or from a model. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rsil and MIM worst case) and fast_hot (ff, 1.26 V, 85 C, best case).
+The figures below come from one run of `bash .ci/run` on a clean clone (commit f814641, 2942 s on the 8-core machine), with the kit's models. The coarse stage is drawn and every bench of that run simulates its extraction (capacitance only); every other block is the schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rsil and MIM worst case) and fast_hot (ff, 1.26 V, 85 C, best case). The crossings of the ranges were run by hand, and the notes in doc/notes give them.
 
-| Row (specification limit) | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|
-| Calibration residual, +-20 mV at 38 dB (15 mV max) | 5.21 mV | 4.63 mV | 6.24 mV | cal bench, `signoff sim`, worst sign |
-| Calibration time from enable (20 us max) | 7.04 us | 8.07 us | 9.03 us | cal bench, `signoff sim`, worst sign |
-| Calibration, five mismatch samples at tt, both signs | 5.02 mV, 8.08 us | | | cal bench, `signoff sim --samples 5` |
-| Supply current while calibrating (3.3 mA max) | 1.27 mA | | | cal bench |
-| Gain error, 20 settings at 100 kHz (0.5 dB max) | 0.096 dB | 0.105 dB | 0.290 dB | gain bench |
-| -3 dB bandwidth at 38 dB (1 MHz min, on the extracted stage) | 2.95 MHz | 2.97 MHz | 3.04 MHz | gain bench, schematic only |
-| DAC DNL at every carry (-1 LSB min) | +0.002 LSB (-0.60 LSB worst of 20 samples) | -0.021 LSB | +0.026 LSB | dac bench |
-| DAC full scale at the input (22 mV min) | 38.4 mV (36.4 mV worst of 20 samples) | 32.0 mV | 42.5 mV | dac bench |
-| Supply rejection at 1 MHz, 38 dB (45 dB min, extracted, 20 samples) | 51.1 dB (50.2 dB worst of 20 samples) | | | psrr bench, schematic only |
-| Input noise 10 kHz to 1 MHz at 38 dB (35 uV max) | 19.9 uV | 19.4 uV | 21.7 uV | noise bench (.noise estimate) |
-| Phase margin, coarse stage at 0 dB (60 deg min) | 78.5 deg | 75.9 deg | 74.1 deg | stability bench |
-| Phase margin, fine stage at 0 dB (60 deg min) | 70.2 deg | 75.6 deg | 63.6 deg | stability bench |
-| CMFB phase margin, coarse and fine (45 deg min) | 49.7, 48.1 deg | 50.5, 48.8 deg | 48.7, 46.7 deg | stability bench |
-| First-stage shift with 10 mV load delvto (50 mV max) | 9.2 mV | 8.9 mV | | opamp_op bench |
-| Output common mode after a supply ramp at 0 dB (100 mV max) | 35.2 mV | 19.1 mV | 46.5 mV | startup bench (tt and fast_hot by hand with the same deck) |
-| Controller testbench, failed checks (0 max) | 0 of 276 | | | `make logic-bench` |
+| Row (specification limit) | Worst | Where | Range |
+|---|---|---|---|
+| Gain error, 20 settings at 100 kHz (0.5 dB max) | 0.099 dB | slow_cold | 0.094 to 0.099 dB |
+| -3 dB bandwidth at 38 dB, extracted coarse stage (1 MHz min) | 4.67 MHz | tt | 4.67 to 4.71 MHz, 2.95 to 3.03 MHz on the schematic (pending list) |
+| Calibration residual, +-20 mV at 38 dB (15 mV max) | 4.60 mV | slow_cold +20 mV | 0.95 to 4.60 mV |
+| Calibration time from enable (20 us max) | 12.52 us | fast_hot +20 mV | 10.53 to 12.52 us |
+| Calibration, ten mismatch samples at tt | 7.47 mV, 14.48 us | sample 3, -20 mV | 0.44 to 7.47 mV |
+| Calibration at slow_cold 85 C, offsets next to the first step | 7.35 mV, 12.51 us | +24.23 mV | 0.24 to 7.35 mV |
+| Supply current while calibrating (3.3 mA max) | 1.45 mA | tt | |
+| DAC DNL at every carry (-1 LSB min) | -0.020 LSB | slow_cold | -0.206 LSB worst of 20 samples |
+| DAC full scale at the input (22 mV min) | 33.7 mV | slow_cold | 37.2 mV worst of 20 samples |
+| Supply rejection at 1 MHz, 38 dB, 20 samples (45 dB min) | no figure | | 7 of 20 samples timed out in this run; the bench change that caused it is reverted (operating point notes) |
+| Input noise 10 kHz to 1 MHz at 38 dB (35 uV max, .noise estimate) | 24.8 uV | fast_hot | 21.5 to 24.8 uV |
+| Phase margin, coarse and fine stage at 0 dB (60 deg min) | 63.5, 66.5 deg | fast_hot | |
+| CMFB phase margin, coarse and fine (45 deg min) | 54.4, 51.1 deg | fast_hot | |
+| Controller testbench and reset test (0 failures) | 0 | | 473 checks |
 
-The calibration with GAIN at 14 dB, read at 38 dB afterwards, left 5.26 mV and 0.60 mV at tt. One calibration run takes about 6.5 min on one core, and the whole of `make check` took 47 min on 8 cores. The real-number model, the drawn coarse stage and the controller's OpenROAD flow are not built yet, so no figure here comes from them.
+Rows of the project's own configuration in the same run: start-up common mode 47.7 mV at worst (100 mV), DAC gate line settled 7.43 us after the ramp at worst (8.5 us), comparator offset 1.20 mV in the worst of 20 samples (2 mV), op-amp devices all saturated with 10 mV of load delvto. The coarse stage alone (signoff/coarse_stage.toml) signs off with DRC, LVS and its gain rows met, 81,993 um2.
 
-Rows that are not met yet, and parts not built yet, are listed with their best figure and the reason in `signoff/pending`, which CI prints at its end.
+## Calibration timing
+
+| Event | Clocks at 20 MHz (S = 24, W = 4) | Time |
+|---|---|---|
+| first DCOC_VALID after AVDD and IREF are up | | 8 us or more, for the DAC gate line |
+| DCOC_DONE after DCOC_VALID rises, 9 S + 18 W | 288 | 14.4 us |
+| minimum idle gap, 10 S + 18 W | 312 | 15.6 us |
+
+A DCOC_VALID that falls before DCOC_DONE releases GAIN and restores the code from before the gap on the edge that sees it. Rows that are not met yet, and parts not built yet, are listed with their best figure and the reason in `signoff/pending`, which CI prints at its end.
 
 ## Getting started
 
