@@ -1,6 +1,6 @@
 # Coarse stage layout
 
-The coarse stage (op-amp, CMFB, both strings, tap switches and their drivers, lead, Miller and CMFB capacitors) is drawn by `layout/coarse_stage.py`, a klayout.db script that places the kit's PCells one at a time and draws every wire itself. `make layout` runs it with `$PYTHON_EXE` and writes `build/gds/coarse_stage.gds`. `layout/plot_layout.py` draws the picture below from that file.
+The coarse stage (op-amp, CMFB, both strings, tap switches and their drivers, the switched feedback, Miller and CMFB capacitors) is drawn by `layout/coarse_stage.py`, a klayout.db script that places the kit's PCells one at a time and draws every wire itself. `make layout` runs it with `$PYTHON_EXE` and writes `build/gds/coarse_stage.gds`. `layout/plot_layout.py` draws the picture below from that file.
 
 ![coarse stage](../coarse_stage_layout.png)
 
@@ -15,7 +15,7 @@ The cell is 357 um by 189 um (67 600 um2 in signoff's figure). From left to righ
 | switch column | x 100 to 126 um, y -3 to 72 um | gate lines, summing-node spines, one row per switch (PMOS in an AVDD well, NMOS in a substrate ring), tap-line channel |
 | strings | x 127 to 352 um, y -2 to 85 um | 70 horizontal rsil bars, P and N alternating, with the two string columns on the left |
 | drivers | under the strings, x 129 to 171 um, y -30 to -3 um | 14 columns of NMOS and DVDD-well PMOS, trunks under them |
-| lead capacitors | above the left end of the strings | 14 um cmim each, next to the string ends |
+| feedback capacitors switched in at 0, 8 and 16 dB | above the left end of the strings | 14 um cmim each, next to the string ends |
 | CMFB resistors | above the strings, x 172 to 340 um, y 87 to 153 um | sense resistors on both sides of the degeneration resistor |
 
 The wiring keeps one job per layer. M1 stays inside devices, M2 carries device straps and the string returns, M3 runs vertically (risers, buses, string columns, gate lines of the switches), M4 runs horizontally (trunks and long lines), and M5 and TopMetal1 only reach the capacitor plates.
@@ -41,7 +41,7 @@ Because every bar conducts the same way, a link from one bar to the next runs ba
 `spice/coarse_stage.spice` describes exactly what is drawn. The netlist that LVS compares is `coarse_stage` with the op-amp subcircuit from `spice/opamp.spice`.
 
 - Each string segment between two taps is a run of equal bars whose resistance sums to the former run of 125 ohm and 250 ohm units (R = 13.4615 ohm/um times l plus 18 ohm of heads for a 0.5 um rsil at tt). The segments are 1, 1, 3, 5, 7 and 17 bars from the input side, 147 to 221 um long, and every tap ratio is kept within 15 ppm.
-- The far ends of the strings are the ports FBP and FBN, and the lead capacitors hang from them. `pga_core` joins them to MIDP and MIDN.
+- The far ends of the strings are the ports FBP and FBN, and the feedback capacitors hang from them. `pga_core` joins them to MIDP and MIDN.
 - The two dummy bars are rsil devices with both ends on AVSS, and the four dummy fingers of the input pair are instances in `opamp_core`.
 - The bulk of the driver NMOS is AVSS, the one substrate net. Their sources stay on DVSS.
 - The wire-load estimates of this floorplan (0.1 fF per um of route) are in `coarse_stage_wires`, which only the schematic parts of the stability bench use.

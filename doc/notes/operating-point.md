@@ -43,7 +43,7 @@ The psrr bench is still open at this crossing. All 24 of its operating points fa
 
 The end of a ramped `optran` is close to the operating point but not on it. At setting 13 the DAC reference node (IBDAC) ends at 0.586 V after 10 us against 0.531 V at the true point, and it drifts further with a longer `optran` (0.770 V after 40 us), although a real transient settles in 10 us. The gain comes out within 0.0002 dB of the true point. The DAC current is another matter: in the psrr run at -40 C the trim for +20 mV ran into code 0 with 0.25 V left at the output, although the dac bench (a transient) gives 29.3 mV of full scale at that crossing. The 58.1 dB in the table comes from that trim. A psrr figure taken from the ramped fallback is not to be trusted until the fallback lands on the true point.
 
-In the coarse stage the lead capacitor plates (`leadp` and `leadn` in coarse_network) have no DC path while the lead switches are off, at 24 and 32 dB. They are held only by the junction and channel leakage of the two off switches, which is tiny at -40 C, and by the simulator's 1e12 ohm shunt. Their level came out anywhere from 0.598 to 0.709 V between the transient, Newton and `optran` decks above. Every setting that failed outright had these plates floating. This does not change the signal, since the plate only couples to the output, but it makes the operating point harder to find. A weak tie of the plates to VCM while the lead is out would remove it, and would need the layout to follow.
+In the coarse stage the inner plates of the two feedback capacitors that are switched in at 0, 8 and 16 dB have no DC path while their switches are off, at 24 and 32 dB. They are held only by the junction and channel leakage of the two off switches, which is tiny at -40 C, and by the simulator's 1e12 ohm shunt. Their level came out anywhere from 0.598 to 0.709 V between the transient, Newton and `optran` decks above. Every setting that failed outright had these plates floating. This does not change the signal, since a plate only couples to the output, but it makes the operating point harder to find. A weak tie of the plates to VCM while the capacitors are out would remove it, and would need the layout to follow.
 
 ## Supply rejection bench
 
