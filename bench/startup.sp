@@ -61,8 +61,13 @@ if abs(biasg_35 - biasg_end) > 0.1m
   quit 1
 end
 let gerr = abs(v(xcore.xdac.biasg) - biasg_end)*1000
-let tsettle = 0
+* a failed measure leaves the preset, which must not read as a fast line
+let tsettle = -1
 meas tran tsettle when gerr = 0.25 fall = last
+if tsettle < 0
+  echo "startup: no exit of the DAC gate line from its band"
+  quit 1
+end
 let tsettle_us = tsettle*1e6
 echo "dac_gate_settle_us = $&tsettle_us"
 .endc
