@@ -17,9 +17,43 @@ The wait for the gate line costs little, because without a clock the time steps 
 
 ## Where the time goes
 
-`rusage all` at the end of the deck puts the counts into every run log. In every run below about 85 % of the time is matrix load, that is device evaluation, so the cost follows the Newton iterations. At the configuration's tolerances a cycle in which the latch fires takes about 235 accepted time points and one in which it does not about 108. The points sit on the clock edges. In an idle cycle each 1 ns edge takes about 48 of them, while the clock gate switches and the logic's bridge reads CLK, and the rest of the cycle takes under a dozen.
+`rusage all` at the end of the deck puts the counts into every run log. About 80 to 86 % of the time is matrix load, that is device evaluation, so the cost follows the Newton iterations, about 3.1 of them for every time point tried. With the comparator clocked through the gate, COMP_EN is high on 81 clocks (the latch fires on 72 of them) and low on 266. At the configuration's reltol of 1e-4 one of the 81 takes about 228 accepted time points and an idle clock 27, so the 81 clocks hold 18,400 of the 26,900 points of a run, the idle clocks 7,200 and the 8.8 us before the clock 1,250 (tt +20 mV, cal.dat of the runs below).
 
-When COMP_EN followed DCOC_VALID the latch fired on every clock from the enable to the fall, 313 of the 346 cycles, so nearly every cycle was an expensive one. Letting it fire only on the edges that a window counts leaves 72 such cycles and cuts the time points of a run by 40 %.
+In a clock on which the latch fires the points crowd into two bursts of about 0.6 ns, the regeneration after COMP_CLK rises and the reset after it falls, with steps of 5 to 20 ps. An idle clock costs no device dynamics at all. Its points are ngspice's step control around the four corners of the 1 ns clock edges: after every breakpoint the step is cut to a tenth of the one before it and then at most doubles, so each edge takes about 13 points (0, 0.1, 0.3, 0.7 and 1.0 ns into the edge, then 1.08, 1.24, 1.56, 2.2, 3.5, 6.0, 11 and 21 ns). Tolerances do not change that count.
+
+## Tolerance with the narrowed enable
+
+The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at the 1 that ngspice sets for XSPICE, and limits the step to 100 ns. Each pair below ran side by side on the 8-core machine, as `signoff sim signoff/cahpga.toml cal --corner tt --samples 0 --at vos=0.02 --at temp=27 -j 1` (with `--schematic` for the schematic pair), the deck of the time from a clean checkout of the same commit next to the changed one. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command (/usr/bin/time) is 3 to 6 s longer. The load is the machine's load average over the pair, our two runs included.
+
+| Coarse stage | Deck | Analysis time | Accepted time points (rejected) | Newton iterations | Code | Residual | Settle | Idd | Load |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic | reltol 1e-4 | 275 s | 26,853 (6,314) | 103,630 | 253 | 3.4230 mV | 10.5478 us | 1.4536 mA | 5.8 to 7.6 |
+| schematic | reltol 1e-3 | 165 s | 17,117 (2,732) | 61,724 | 253 | 3.4230 mV | 10.5492 us | 1.4536 mA | 5.8 to 7.6 |
+| Magic extraction | reltol 1e-4 | 546 s | 26,921 (6,363) | 103,996 | 253 | 3.3701 mV | 10.5272 us | 1.4533 mA | 4.4 to 6.5 |
+| Magic extraction | reltol 1e-3, logic clock through 1 kohm and 20 fF | 422 s | 23,537 (4,769) | 79,503 | 253 | 3.3701 mV | 10.5275 us | 1.4533 mA | 4.4 to 6.5 |
+| Magic extraction | reltol 1e-3 | 352 s | 17,147 (2,755) | 61,921 | 253 | 3.3701 mV | 10.5287 us | 1.4533 mA | 7.5 to 9.4 |
+| Magic extraction | reltol 1e-3, 100 ns step limit | 345 s | 16,402 (2,773) | 60,468 | 253 | 3.3701 mV | 10.5287 us | 1.4533 mA | 7.5 to 9.4 |
+
+| Deck, same runs | Points before the clock | Each of the 81 clocks with COMP_EN high | Each idle clock |
+|---|---|---|---|
+| reltol 1e-4 | 1,250 to 1,290 | 228 | 27 |
+| reltol 1e-3 | 1,030 to 1,050 | 115 | 25.5 |
+| reltol 1e-3, logic clock through 1 kohm and 20 fF | 1,053 | 126 | 46 |
+| reltol 1e-3, 100 ns step limit | 349 | 115 | 25.3 |
+
+reltol 1e-3 halves the points of a firing clock and takes 40 % off the Newton iterations of a run on either coarse stage. Code, residual and supply current come out the same to the last printed digit, and the settling time moves by 1.4 ns at most. The 1 kohm and 20 fF that let older decks run through at reltol 1e-3 (below) nearly double the cost of an idle clock, because the capacitor puts the clock edge under the truncation error check, so the deck reads CLK straight off the 50 ohm source. The 100 ns step limit saves 700 points in the wait for the gate line and changes no figure.
+
+Looser settings would help mainly the firing clocks. Since the points of a burst scale with about the cube root of the tolerance, trtol 7 would take a firing clock from 115 to about 60 points and a run from 16,400 to about 12,000, but trtol 7 stopped eight of the eleven runs that tried it in the table of stops below, so we have not tried it on this deck. The idle clocks are a floor that only fewer breakpoints could lower (the digital clock below).
+
+## Starting from an operating point
+
+A start from the operating point would leave out the supply ramp and the 8 us wait for the DAC gate line. It does not work with the controller in d_cosim, and it would save little.
+
+d_cosim drives every output low in the operating point. The Icarus image only runs once the transient has started, so the reset values reach the output bridges 100 ps after time zero and are on the lines by 0.65 ns. A hand run of the wrapper alone with every input held (RST_N low) showed T, M, B, C, F and CODE all at 0 V in `op`, and a transient without `uic` that starts from that point brought T0 to T7 from 0 to 1.2 V between 0.1 and 0.65 ns. The operating point of the cal deck is therefore one with no feedback tap in either stage and the DAC at code 0, not the reset state. It also failed at tt on the schematic: gmin stepping failed, source stepping stopped at 0.40 V of supply, and the comparator's SR latch sat at its metastable point (q and qb both near 0.235 V). With `optran 1 1 1 0 0 0` in the control block ngspice then stops with "simulation(s) aborted" in place of its transient fallback, which is how a deck that starts from an operating point can fail when the point is not found.
+
+The wait itself is cheap. The deck of the time run by hand up to 8.8 us, the start of the clock, took 9.6 s of analysis (1,251 accepted points, 3,848 iterations) at tt on the schematic against 275 s for the whole run, and with the 100 ns step limit it takes 349 points. The bench keeps the supply ramp and the datasheet's 8 us wait, so the start-up rows and the calibration procedure stay as they are.
+
+Sparse 1.3 is the solver of every run. KLU (`.options klu`) took the factor and solve time of the same 8.8 us from 0.85 to 0.61 s, with the same points and iterations, and factor and solve are 9 % of a whole run, so it would save 2 to 3 %. We left it out.
 
 ## Comparator enabled only in the windows
 
@@ -89,9 +123,9 @@ Any change to the deck moves the stops about (another edge time, a bridge delay)
 
 The XSPICE bridge on the clock takes part. The step bench, which has no A device, completed nine runs at reltol 1e-4 with trtol 7 and one at reltol 1e-3. The same step bench at slow_cold with one adc_bridge on CLK, feeding only a d_buffer, stopped at the first rising edge (1.05 us). It stopped in the same way with the bridge on the clock source node and with thresholds at 0.3 and 0.7 of dvdd, while a bridge on COMP or on a constant node ran through. A bridge on COMP driving a dac_bridge back into 1 fF ran the whole 7.5 us, and so did the same with a clock bridge added behind 1 kohm and 20 fF. With the bridge straight on CLK and trtol left at 1 the step bench also ran through, at twice the time points. In the cal deck, taking the logic's CLK from CLK through 1 kohm and 20 fF let the runs that had stopped at 1.45 and 6.20 us through, but the crossing run at reltol 1e-3 and trtol 7 stopped again, at 7.9 us. Driving the logic from an XSPICE d_osc aligned with the analog edges, so that no bridge reads a clock at all, let the stopped slow_cold and crossing runs at reltol 1e-3 and trtol 7 through, but mismatch sample 2 at tt +20 mV, at reltol 1e-3 and trtol 1, then stopped at 2.45 us. The clock bridge is one trigger, not the whole story.
 
-All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 2.45, 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop. The looser settings have not been run with the narrowed enable.
+All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 2.45, 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop.
 
-Only the configuration's tolerances (reltol 1e-4, and trtol 1 as ngspice sets it for XSPICE) have run every case without a stop, here and in the first circuit's CI, so the committed deck keeps them and takes the logic's clock straight from CLK. The faster set needs the cause of the stops found first, and the clock bridge is where to look. Until then a cal run costs about 170 time points per clock cycle.
+Every run of this table clocked the comparator straight from CLK, so the bridge on CLK and the latch's tail switched on the same edge. With the clock gate the logic's bridge is the only load on CLK, and the latch fires 0.6 ns later on COMP_CLK, on 72 clocks instead of 313. The cause of the stops is still not found, and the clock bridge is where to look. Only reltol 1e-4 with trtol 1 ran every case of the older decks, and reltol 1e-3 with trtol 1 ran ten of eleven. The deck takes reltol 1e-3 with trtol 1, which so far has run tt +20 mV on both coarse stages (tolerance section above).
 
 ## Clock gate and the later enable
 
