@@ -7,6 +7,7 @@ cahpga fast-mode calibration of the whole circuit, controller in d_cosim
 .param t_clock_start={t_enable - 10n - 4*t_clock}
 .param t_gap={(10*settle + 18*window)*t_clock}
 .param t_read={t_enable + t_gap} t_stop={t_read + 1.5u}
+.param clocks={9 + 10*settle + 18*window}
 .param vcm_in={vdd/2}
 .func bit(x, p) {floor(x/p) - 2*floor(x/(2*p))}
 
@@ -25,11 +26,12 @@ rsrcp srcp vinp 100
 rsrcn srcn vinn 100
 
 * 20 MHz clock with 1 ns edges through 50 ohm, to the logic
-* The clock starts four cycles before the enable. Before it the logic is in reset or idle
-* and the latch sits in its reset phase, so the cycles left out would change no figure.
+* The clock starts four cycles before the enable and stops four cycles after DCOC_VALID
+* falls. Outside that the logic is in reset or holds its code and the latch sits in its
+* reset phase, so the cycles left out would change no figure.
 * The comparator gets its clock from the logic's clock gate, only on the edges whose
 * decisions a window counts.
-vclk clksrc 0 pulse(0 {dvdd} {t_clock_start} 1n 1n {t_clock/2-1n} {t_clock})
+vclk clksrc 0 pulse(0 {dvdd} {t_clock_start} 1n 1n {t_clock/2-1n} {t_clock} {clocks})
 rclk clksrc clk 50
 
 * reset, then one idle gap of the minimum length

@@ -11,9 +11,10 @@ The cal bench simulates the whole circuit from a supply ramp through one idle ga
 | DCOC_VALID rises, 10 ns after a rising edge | 9.01 us | | |
 | DCOC_DONE (9 S + 18 W clocks) | 23.45 us | | |
 | DCOC_VALID falls (10 S + 18 W clocks) | 24.61 us | | |
-| residual read, DCOC_VALID low | 25.11 us | 26.11 us | |
+| clock stops, four rising edges after the fall | 24.83 us | | none |
+| residual read, DCOC_VALID low | 25.11 us | 26.11 us | none |
 
-The wait for the gate line costs little, because without a clock the time steps are long. With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle and the comparator latch sits in its reset phase, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
+The wait for the gate line costs little, because without a clock the time steps are long. With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle, and once it has seen DCOC_VALID fall it holds its code. In both stretches the comparator latch sits in its reset phase and CLK reaches nothing but the logic's input bridge, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
 
 ## Where the time goes
 
@@ -23,7 +24,7 @@ In a clock on which the latch fires the points crowd into two bursts of about 0.
 
 ## Tolerance with the narrowed enable
 
-The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at the 1 that ngspice sets for XSPICE, and limits the step to 100 ns. Each pair below ran side by side on the 8-core machine, as `signoff sim signoff/cahpga.toml cal --corner tt --samples 0 --at vos=0.02 --at temp=27 -j 1` (with `--schematic` for the schematic pair), the deck of the time from a clean checkout of the same commit next to the changed one. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command (/usr/bin/time) is 3 to 6 s longer. The load is the machine's load average over the pair, our two runs included.
+The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at the 1 that ngspice sets for XSPICE, limits the step to 100 ns and stops the clock four edges after DCOC_VALID falls. Each pair below ran side by side on the 8-core machine, as `signoff sim signoff/cahpga.toml cal --corner tt --samples 0 --at vos=0.02 --at temp=27 -j 1` (with `--schematic` for the schematic pair), the deck of the time from a clean checkout of the same commit next to the changed one. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command (/usr/bin/time) is 3 to 6 s longer. The load is the machine's load average over the pair, our two runs included.
 
 | Coarse stage | Deck | Analysis time | Accepted time points (rejected) | Newton iterations | Code | Residual | Settle | Idd | Load |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,6 +43,8 @@ The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at 
 | reltol 1e-3, 100 ns step limit | 349 | 115 | 25.3 |
 
 reltol 1e-3 halves the points of a firing clock and takes 40 % off the Newton iterations of a run on either coarse stage. Code, residual and supply current come out the same to the last printed digit, and the settling time moves by 1.4 ns at most. The 1 kohm and 20 fF that let older decks run through at reltol 1e-3 (below) nearly double the cost of an idle clock, because the capacitor puts the clock edge under the truncation error check, so the deck reads CLK straight off the 50 ohm source. The 100 ns step limit saves 700 points in the wait for the gate line and changes no figure.
+
+Stopping the clock after the fall takes the idle clocks of the residual read out. The same case with that deck, run beside a crossing run at a load of 7 to 9, took 15,759 accepted points (2,773 rejected) and 58,875 iterations, 2.6 % fewer iterations than with the clock running to the end, with the same code, residual, settling time and supply current to the last digit. Against the deck at reltol 1e-4 on the same netlist that is 57 % of the iterations.
 
 Looser settings would help mainly the firing clocks. Since the points of a burst scale with about the cube root of the tolerance, trtol 7 would take a firing clock from 115 to about 60 points and a run from 16,400 to about 12,000, but trtol 7 stopped eight of the eleven runs that tried it in the table of stops below, so we have not tried it on this deck. The idle clocks are a floor that only fewer breakpoints could lower (the digital clock below).
 
