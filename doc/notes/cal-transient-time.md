@@ -14,7 +14,7 @@ The cal bench simulates the whole circuit from a supply ramp through one idle ga
 | clock stops, four rising edges after the fall | 24.83 us | | none |
 | residual read, DCOC_VALID low | 25.11 us | 26.11 us | none |
 
-The wait for the gate line costs little, because without a clock the time steps are long. With SETTLE = 24 and WINDOW = 4 the clock runs for 346 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle, and once it has seen DCOC_VALID fall it holds its code. In both stretches the comparator latch sits in its reset phase and CLK reaches nothing but the logic's input bridge, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
+The wait for the gate line costs little, because without a clock the time steps are long. With SETTLE = 24 and WINDOW = 4 the clock runs for 321 cycles, and the latch fires on 72 of them, the W edges before each of the nine code moves (the comparator enable in the offset controller notes). Before the clock starts the logic is in reset or idle, and once it has seen DCOC_VALID fall it holds its code. In both stretches the comparator latch sits in its reset phase and CLK reaches nothing but the logic's input bridge, so leaving those cycles out changes no figure. The residual is read over the last microsecond with DCOC_VALID low, as in a received frame, and cal_measure.py checks that the taps are at 38 dB and the code over that window is the one left at DCOC_DONE.
 
 ## Where the time goes
 
@@ -24,7 +24,7 @@ In a clock on which the latch fires the points crowd into two bursts of about 0.
 
 ## Tolerance with the narrowed enable
 
-The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at the 1 that ngspice sets for XSPICE, limits the step to 100 ns and stops the clock four edges after DCOC_VALID falls. Each pair below ran side by side on the 8-core machine, as `signoff sim signoff/cahpga.toml cal --corner tt --samples 0 --at vos=0.02 --at temp=27 -j 1` (with `--schematic` for the schematic pair), the deck of the time from a clean checkout of the same commit next to the changed one. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command (/usr/bin/time) is 3 to 6 s longer. The load is the machine's load average over the pair, our two runs included.
+The deck now sets reltol to 1e-3 on its own `.options` line, with trtol left at the 1 that ngspice sets for XSPICE, limits the step to 100 ns and stops the clock four edges after DCOC_VALID falls. Each pair below ran side by side on the 8-core machine, as `signoff sim signoff/cahpga.toml cal --corner tt --samples 0 --at vos=0.02 --at temp=27 -j 1` (with `--schematic` for the schematic pair), the deck of the time from a clean checkout of the same commit next to the changed one. Time is ngspice's total analysis time from `rusage all`, and the wall time of the whole command (/usr/bin/time) is 2 to 6 s longer. The load is the machine's load average over the pair, our two runs included.
 
 | Coarse stage | Deck | Analysis time | Accepted time points (rejected) | Newton iterations | Code | Residual | Settle | Idd | Load |
 |---|---|---|---|---|---|---|---|---|---|
@@ -46,7 +46,43 @@ reltol 1e-3 halves the points of a firing clock and takes 40 % off the Newton it
 
 Stopping the clock after the fall takes the idle clocks of the residual read out. The same case with that deck, run beside a crossing run at a load of 7 to 9, took 15,759 accepted points (2,773 rejected) and 58,875 iterations, 2.6 % fewer iterations than with the clock running to the end, with the same code, residual, settling time and supply current to the last digit. Against the deck at reltol 1e-4 on the same netlist that is 57 % of the iterations.
 
-Looser settings would help mainly the firing clocks. Since the points of a burst scale with about the cube root of the tolerance, trtol 7 would take a firing clock from 115 to about 60 points and a run from 16,400 to about 12,000, but trtol 7 stopped eight of the eleven runs that tried it in the table of stops below, so we have not tried it on this deck. The idle clocks are a floor that only fewer breakpoints could lower (the digital clock below).
+Looser settings would help mainly the firing clocks, since the points of a burst scale with about the cube root of the tolerance. One run of this deck with `set xtrtol=7` before `run` (trtol 7, tt +20 mV, merged extraction, load 3.5 to 4.3) took a firing clock from 115 to 69 points and the run from 15,761 to 11,755 accepted points and from 58,750 to 41,405 iterations (120 s of analysis), with the same code, residual and supply current and the settling time 0.2 ns later. trtol 7 stopped eight of the eleven runs that tried it in the table of stops below, though, so the deck does not take it until it has run every case of CI. The idle clocks are a floor that only fewer breakpoints could lower (the digital clock below).
+
+## Every case of CI
+
+The deck as committed ran the 20 distinct cal runs of CI on the merged extraction of the coarse stage, next to the deck at reltol 1e-4 from a clean checkout of the same commit. Each set is four commands, run one after the other with `-j 1`, and the two sets started together:
+
+    signoff sim signoff/cahpga.toml cal --corner tt --samples 5 --at vos=-0.02,0.02 --at temp=27 -j 1
+    signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at vos=-0.02,0.02 --at temp=-40 -j 1
+    signoff sim signoff/cahpga.toml cal --corner fast_hot --samples 0 --at vos=-0.02,0.02 --at temp=85 -j 1
+    signoff sim signoff/cahpga.toml cal --corner slow_cold --samples 0 --at temp=85 --at vos=0.02423,-0.02438,0.02452,-0.02466 -j 1
+
+The new set took 55 min of wall time and the old one 102 min. The load average stayed between 3 and 4.6 while both ran. The old set's last eight runs (slow_cold, fast_hot and the crossings) ran with the machine otherwise idle (load 1.0) but for two single runs of 2 and 3 minutes. Each cell below gives the deck at reltol 1e-4 first and the committed deck second. Time is ngspice's total analysis time from `rusage all`.
+
+| Run | Code | Residual | Settle | Idd | Analysis time | Accepted time points | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| tt -20 mV | 769 | 2.7264 / 2.7264 mV | 12.4752 / 12.4727 us | 1.4532 / 1.4532 mA | 257 / 151 s | 27,023 / 15,757 | 104,672 / 58,589 |
+| tt -20 mV, sample 1 | 759 | 1.6645 / 1.6645 mV | 12.4877 / 12.4901 us | 1.4893 / 1.4893 mA | 257 / 138 s | 26,751 / 15,689 | 102,834 / 57,514 |
+| tt -20 mV, sample 2 | 769 | 0.2491 / 0.2491 mV | 12.4933 / 12.4927 us | 1.4926 / 1.4926 mA | 320 / 147 s | 27,132 / 15,797 | 104,772 / 58,260 |
+| tt -20 mV, sample 3 | 755 | 0.7089 / 0.7089 mV | 10.5138 / 10.5132 us | 1.4403 / 1.4403 mA | 315 / 136 s | 26,910 / 15,860 | 103,514 / 59,492 |
+| tt -20 mV, sample 4 | 751 | 4.0368 / 4.0368 mV | 12.5169 / 12.5196 us | 1.4566 / 1.4566 mA | 295 / 172 s | 27,371 / 15,885 | 106,487 / 58,849 |
+| tt -20 mV, sample 5 | 775 | 2.2548 / 2.2548 mV | 12.5071 / 12.5090 us | 1.4405 / 1.4405 mA | 295 / 175 s | 26,969 / 15,831 | 104,147 / 58,878 |
+| tt +20 mV | 253 | 3.3727 / 3.3727 mV | 10.5273 / 10.5287 us | 1.4533 / 1.4533 mA | 267 / 160 s | 26,923 / 15,761 | 103,947 / 58,750 |
+| tt +20 mV, sample 1 | 267 | 1.5243 / 1.5243 mV | 10.4741 / 10.4756 us | 1.4892 / 1.4892 mA | 308 / 179 s | 26,799 / 15,705 | 102,655 / 57,671 |
+| tt +20 mV, sample 2 | 277 | 0.5648 / 0.5648 mV | 10.4713 / 10.4705 us | 1.4944 / 1.4944 mA | 285 / 175 s | 27,097 / 15,826 | 104,310 / 58,610 |
+| tt +20 mV, sample 3 | 251 | 0.4853 / 0.4853 mV | 10.4801 / 10.4814 us | 1.4400 / 1.4400 mA | 283 / 159 s | 26,785 / 15,774 | 102,890 / 58,780 |
+| tt +20 mV, sample 4 | 227 | 4.3354 / 4.3354 mV | 10.4952 / 10.4937 us | 1.4562 / 1.4562 mA | 301 / 164 s | 27,189 / 15,787 | 105,571 / 58,046 |
+| tt +20 mV, sample 5 | 249 | 3.7420 / 3.7420 mV | 12.5126 / 12.5105 us | 1.4404 / 1.4404 mA | 288 / 174 s | 26,901 / 15,788 | 104,199 / 58,560 |
+| slow_cold -20 mV | 815 | 0.9492 / 0.9492 mV | 12.4905 / 12.4915 us | 1.3894 / 1.3894 mA | 303 / 167 s | 27,634 / 16,000 | 105,365 / 59,911 |
+| slow_cold +20 mV | 207 | 4.6078 / 4.6078 mV | 12.5136 / 12.5143 us | 1.3894 / 1.3894 mA | 309 / 183 s | 27,672 / 16,013 | 104,951 / 59,674 |
+| fast_hot -20 mV | 751 | 2.8289 / 2.8289 mV | 12.4861 / 12.4869 us | 1.5139 / 1.5139 mA | 289 / 162 s | 26,859 / 15,828 | 103,332 / 59,280 |
+| fast_hot +20 mV | 273 | 3.7527 / 3.7527 mV | 12.5197 / 12.5190 us | 1.5138 / 1.5138 mA | 344 / 161 s | 26,956 / 15,879 | 103,771 / 59,508 |
+| slow_cold 85 C -24.38 mV | 767 | 3.3680 / 3.3680 mV | 12.5085 / 12.5102 us | 1.3708 / 1.3707 mA | 322 / 143 s | 26,795 / 15,638 | 101,573 / 57,804 |
+| slow_cold 85 C -24.66 mV | 769 | 3.2393 / 3.2393 mV | 12.5025 / 12.5007 us | 1.3701 / 1.3701 mA | 336 / 173 s | 26,756 / 15,623 | 101,363 / 57,731 |
+| slow_cold 85 C +24.23 mV | 259 | 7.3448 / 7.3448 mV | 12.4676 / 12.4638 us | 1.3713 / 1.3712 mA | 336 / 169 s | 26,907 / 15,686 | 102,508 / 58,019 |
+| slow_cold 85 C +24.52 mV | 255 | 0.2426 / 0.2426 mV | 12.5314 / 12.5331 us | 1.3699 / 1.3699 mA | 332 / 159 s | 26,765 / 15,610 | 101,928 / 57,618 |
+
+Every run completed. The final code is the same in all 20, the residual agrees to the last printed digit (0.1 uV), the supply current within 0.1 uA, and the settling time moves by 3.8 ns at most. The analysis time adds up to 3,247 s against 6,042 s (54 %) and the Newton iterations to 1,171,544 against 2,074,789 (56 %). The iteration count does not depend on the load, so 56 % is the figure to carry to a loaded CI machine. One more run of the committed deck at slow_cold 85 C, +24.52 mV, next to the old set's crossing runs on the otherwise idle machine, took 192 s of analysis (3 min 17 s of wall time) against 332 s for the old deck's run of the same case.
 
 ## Starting from an operating point
 
@@ -128,7 +164,7 @@ The XSPICE bridge on the clock takes part. The step bench, which has no A device
 
 All of these stops came with the latch firing on every clock while DCOC_VALID was high. Of those of the S = 24 deck, the ones at 2.45, 7.75, 7.90, 9.90, 12.60 and 14.70 us fell on settling clocks, on which the latch no longer fires, and the one at 1.85 us came before the enable, when the latch was held in reset even then, so a firing latch is not needed for a stop.
 
-Every run of this table clocked the comparator straight from CLK, so the bridge on CLK and the latch's tail switched on the same edge. With the clock gate the logic's bridge is the only load on CLK, and the latch fires 0.6 ns later on COMP_CLK, on 72 clocks instead of 313. The cause of the stops is still not found, and the clock bridge is where to look. Only reltol 1e-4 with trtol 1 ran every case of the older decks, and reltol 1e-3 with trtol 1 ran ten of eleven. The deck takes reltol 1e-3 with trtol 1, which so far has run tt +20 mV on both coarse stages (tolerance section above).
+Every run of this table clocked the comparator straight from CLK, so the bridge on CLK and the latch's tail switched on the same edge. With the clock gate the logic's bridge is the only load on CLK, and the latch fires 0.6 ns later on COMP_CLK, on 72 clocks instead of 313. The cause of the stops is still not found, and the clock bridge is where to look. Only reltol 1e-4 with trtol 1 ran every case of the older decks, and reltol 1e-3 with trtol 1 ran ten of eleven. The deck takes reltol 1e-3 with trtol 1, which has run every case of CI on the merged extraction without a stop (the section on every case of CI).
 
 ## Clock gate and the later enable
 
