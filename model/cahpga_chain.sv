@@ -75,7 +75,8 @@ module cahpga_chain #(
     // Parameter file
     // One "name value" a line, '#' starts a comment. A missing file, a missing or repeated
     // name, an unknown name or a line that does not read as a name and one number ends the
-    // run, so that no run goes ahead on a default.
+    // run, so that no run goes ahead on a default. The gains alone may be left out: the
+    // stages then end the run if the taps ever select a setting whose gain was not given.
     task automatic load_parameters(input string path);
         integer fd;
         integer line_number;
@@ -130,13 +131,13 @@ module cahpga_chain #(
         end
         $fclose(fd);
 
-        for (int i = 0; i < PARAMETER_COUNT; i++)
+        for (int i = 20; i < PARAMETER_COUNT; i++)
             if (!found[i])
                 $fatal(1, "model: %s: parameter '%s' missing", path, parameter_name(i));
 
         // Checks of range
         for (int i = 0; i < 20; i++)
-            if (values[i] <= 0.0)
+            if (found[i] && values[i] <= 0.0)
                 $fatal(1, "model: %s: gain_%0d must be positive", path, i);
         if (values[20] <= 0.0)
             $fatal(1, "model: %s: bandwidth_hz must be positive", path);
@@ -145,8 +146,10 @@ module cahpga_chain #(
         if (values[49] < 0.0)
             $fatal(1, "model: %s: comparator_deadband_v must not be negative", path);
 
-        for (int i = 0; i < 20; i++)
-            stages.gain[i] = values[i];
+        for (int i = 0; i < 20; i++) begin
+            stages.gain_given[i] = found[i];
+            stages.gain[i]       = found[i] ? values[i] : 0.0;
+        end
         stages.bandwidth_hz = values[20];
         stages.swing_v      = values[21];
         dac.base_v          = values[22];

@@ -20,6 +20,7 @@ module gain_stages #(
 
     // Parameters, set by the chain's loader
     real gain [0:19];
+    bit  gain_given [0:19];
     real bandwidth_hz;
     real swing_v;
     bit  ready = 1'b0;
@@ -86,9 +87,22 @@ module gain_stages #(
         vout = held + tone;
     endtask
 
+    // A setting without its gain in the parameter file ends the run. A tap word that is not
+    // one-hot then has no 0 dB gain to fall back on either, and makes the output unknown,
+    // which the next valid tap word clears.
     task automatic select_gain();
+        integer index;
         setting = tap_setting(coarse_tap, fine_tap);
-        linear  = (setting < 0) ? gain[0] : gain[setting];
+        index   = (setting < 0) ? 0 : setting;
+        if (!gain_given[index]) begin
+            if (setting >= 0)
+                $fatal(1, "model: GAIN setting %0d selected, and the parameter file gives no gain_%0d",
+                       setting, setting);
+            linear  = 0.0 / 0.0;
+            gain_db = -1.0;
+            return;
+        end
+        linear  = gain[index];
         gain_db = (setting < 0) ? -1.0 : 20.0 * $log10(linear);
     endtask
 

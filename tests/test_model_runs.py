@@ -62,7 +62,7 @@ def test_track_at_normal_thresholds_holds(model):
 
 @pytest.mark.parametrize("params, message", [
     (os.path.join(CASES, "no_such.params"), "cannot open"),
-    (os.path.join(CASES, "model_missing_gain.params"), "'gain_7' missing"),
+    (os.path.join(CASES, "model_missing_gain.params"), "gives no gain_19"),
     (os.path.join(CASES, "model_garbled.params"), "is not a number"),
 ])
 def test_bad_parameters_fail(model, params, message):
@@ -70,6 +70,16 @@ def test_bad_parameters_fail(model, params, message):
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert "final_code" not in result.stdout
+
+
+@pytest.mark.parametrize("test", [["+test=cal", "+vos=0.02"], ["+test=cal", "+vos=-0.02"],
+                                  ["+test=track", "+vos=0.02", "+rdt=16", "+rut=16"], ["+test=dac"]])
+def test_gain_at_38db_alone_runs_the_same(model, test):
+    # the model bench writes no gain of another setting, and no run selects one
+    nominal = run(model, f"+params={NOMINAL}", *test)
+    alone = run(model, f"+params={os.path.join(CASES, 'model_38db.params')}", *test)
+    assert nominal.returncode == 0 and alone.returncode == 0, alone.stderr
+    assert alone.stdout == nominal.stdout
 
 
 def test_unknown_test_fails(model):
