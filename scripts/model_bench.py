@@ -8,11 +8,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cal_measure  # noqa: E402
 
-SETTINGS = 20
+# the model's calibration and tracking run at 38 dB, the last setting, and read no other gain
+SETTING_38DB = 19
 CODES = 1024
 LINES = [f"t{k}" for k in range(15)] + [f"m{k}" for k in range(7)] + [f"b{k}" for k in range(3)]
 # lines high in code 511, the reference state of the chain deck
@@ -26,6 +28,7 @@ REPEAT_TOLERANCE_V = 5e-6
 
 MODEL_IMAGE = "build/model/cahpga_model.vvp"
 HALF_THRESHOLD = 16
+TRACK_OFFSET_V = 0.02
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -109,9 +112,11 @@ def ngspice(deck, name, directory):
         handle.write(deck)
     # stderr goes to a file of its own, because ngspice's unbuffered notes on stderr
     # land in the middle of a buffered stdout line when both share one file
+    started = time.monotonic()
     with open(log_path, "w") as log, open(error_path, "w") as errors:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
                                 stderr=errors, stdin=subprocess.DEVNULL).returncode
+    print(f"model bench: {name} ran {time.monotonic() - started:.1f} s")
     with open(log_path) as handle:
         text = handle.read()
     with open(error_path) as handle:
@@ -140,25 +145,23 @@ def tagged(text, tag, fields):
 
 
 def parse_gain(text):
-    """Gain of every setting at 100 kHz, V/V, and the -3 dB frequency at 38 dB, Hz."""
-    gains = {}
-    for setting, value in tagged(text, "gainpoint", 2):
-        setting = int(number(setting, "gain setting"))
-        if not 0 <= setting < SETTINGS or setting in gains:
-            raise BenchError(f"gain setting {setting} out of range or repeated")
-        gains[setting] = number(value, f"gain of setting {setting}")
-        if gains[setting] <= 0:
-            raise BenchError(f"gain of setting {setting} is not positive")
-    missing = sorted(set(range(SETTINGS)) - gains.keys())
-    if missing:
-        raise BenchError(f"no gain for settings {missing}")
+    """Gain at 38 dB and 100 kHz, V/V, and the -3 dB frequency there, Hz."""
+    rows = tagged(text, "gainpoint", 2)
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} gainpoint lines, need one at 38 dB")
+    setting = number(rows[0][0], "gain setting")
+    if setting != SETTING_38DB:
+        raise BenchError(f"gain of setting {rows[0][0]}, need setting {SETTING_38DB}")
+    gain = number(rows[0][1], "gain at 38 dB")
+    if gain <= 0:
+        raise BenchError("gain at 38 dB is not positive")
     rows = tagged(text, "bandwidth", 1)
     if len(rows) != 1:
         raise BenchError(f"{len(rows)} bandwidth lines, need one")
     bandwidth = number(rows[0][0], "bandwidth")
     if bandwidth <= 100e3:
         raise BenchError(f"bandwidth {bandwidth:.4g} Hz is not above the 100 kHz start of the sweep")
-    return [gains[setting] for setting in range(SETTINGS)], bandwidth
+    return gain, bandwidth
 
 
 def parse_chain(text):
@@ -216,13 +219,13 @@ def clip_swing(chain, gain):
     return (high_out - low_out) / 2
 
 
-def parameters(gains, bandwidth, chain, trips):
-    gain = gains[SETTINGS - 1]
+def parameters(gain, bandwidth, chain, trips):
+    """Model parameters; the gains of the other settings are left out, since no model run selects them."""
     base, steps = dac_parameters(chain, gain)
     rising, falling = trips
     if rising < falling:
         raise BenchError(f"rising trip point {rising:.4g} V below the falling one {falling:.4g} V")
-    values = {f"gain_{setting}": gains[setting] for setting in range(SETTINGS)}
+    values = {f"gain_{SETTING_38DB}": gain}
     values["bandwidth_hz"] = bandwidth
     values["swing_v"] = clip_swing(chain, gain)
     values["dac_base_v"] = base
@@ -329,6 +332,50 @@ def transistor_code(root, directory, header, netlist, vos):
     return result
 
 
+def record_and_track(root, directory, params_path):
+    """DAC full scale from the model's record, and tracking at the normal thresholds and at RDT = RUT = 1/2."""
+    started = time.monotonic()
+    record = run_model(root, directory, "model_dac_record", [f"+params={params_path}", "+test=dac"])
+    scale = full_scale(model_dac(record))
+    names = ["track_residual_mv", "track_settle_us"]
+    track_text = run_model(root, directory, "model_track", [
+        f"+params={params_path}", "+test=track", f"+vos={TRACK_OFFSET_V!r}"])
+    half_text = run_model(root, directory, "model_track_half", [
+        f"+params={params_path}", "+test=track", f"+vos={TRACK_OFFSET_V!r}",
+        f"+rdt={HALF_THRESHOLD}", f"+rut={HALF_THRESHOLD}"])
+    track = model_figures(track_text, names)
+    half = model_figures(half_text, names)
+
+    # The model's own remarks, such as a settling time that is only the run length. An
+    # equals sign would make signoff read the line as a figure.
+    for label, text in (("tracking", track_text), ("tracking with RDT and RUT at 1/2", half_text)):
+        for line in text.splitlines():
+            if line.startswith("#"):
+                print(f"model bench, {label}: {line.lstrip('# ').replace('=', ':')}")
+    print(f"model bench: model record and tracking took {time.monotonic() - started:.1f} s")
+
+    return [("dac_full_scale_mv", f"{scale * 1e3:.4f}"),
+            ("track_residual_mv", f"{track['track_residual_mv']:.4f}"),
+            ("track_settle_us", f"{track['track_settle_us']:.4f}"),
+            ("track_residual_half_mv", f"{half['track_residual_mv']:.4f}"),
+            ("track_settle_half_us", f"{half['track_settle_us']:.4f}")]
+
+
+def agreement(root, directory, header, netlist, params_path, vos):
+    """Final codes of the model's calibration and of one transistor calibration at the offset."""
+    started = time.monotonic()
+    model = model_figures(run_model(root, directory, "model_cal", [
+        f"+params={params_path}", "+test=cal", f"+vos={vos!r}"]), ["final_code", "residual_mv", "settle_us"])
+    print(f"model bench: model calibration took {time.monotonic() - started:.1f} s")
+    transistor = transistor_code(root, directory, header, netlist, vos)
+    error = code_error(model["final_code"], transistor["final_code"])
+    print(f"model bench: model residual {model['residual_mv']:.3f} mV, settled {model['settle_us']:.3f} us")
+    print(f"model bench: transistor residual {transistor['residual_mv']:.3f} mV")
+    return [("model_code", f"{int(model['final_code'])}"),
+            ("transistor_code", f"{transistor['final_code']}"),
+            ("code_error_lsb", f"{error}")]
+
+
 def main():
     root = os.getcwd()
     try:
@@ -345,14 +392,15 @@ def main():
         write_spiceinit(directory)
 
         # block simulations at the corner
+        started = time.monotonic()
         decks = os.path.join(root, "bench", "model")
-        gains, bandwidth = parse_gain(ngspice(run_deck(os.path.join(decks, "gain.sp"), root, header, netlist),
-                                              "model_gain", directory))
+        gain, bandwidth = parse_gain(ngspice(run_deck(os.path.join(decks, "gain.sp"), root, header, netlist),
+                                             "model_gain", directory))
         chain = parse_chain(ngspice(run_deck(os.path.join(decks, "dac.sp"), root, header, netlist),
                                     "model_dac", directory))
         trips = parse_comparator(ngspice(run_deck(os.path.join(decks, "comparator.sp"), root, header, netlist),
                                          "model_comparator", directory))
-        values = parameters(gains, bandwidth, chain, trips)
+        values = parameters(gain, bandwidth, chain, trips)
         params_path = os.path.join(directory, "params.txt")
         write_params(params_path, values, [f"cahpga model parameters at {environment['corner']}, "
                                            "from the model bench's block simulations"])
@@ -360,53 +408,21 @@ def main():
               f"swing {values['swing_v']:.4f} V")
         print(f"model bench: comparator offset {values['comparator_offset_v'] * 1e3:.4f} mV, "
               f"dead band {values['comparator_deadband_v'] * 1e3:.4f} mV")
+        print(f"model bench: block simulations took {time.monotonic() - started:.1f} s")
 
-        # model: DAC record, tracking at the normal thresholds and at RDT = RUT = 1/2
+        # A run with no offset serves the full-scale and tracking rows, and a run at an offset
+        # serves model_agreement alone, so each runs only the model tests that its rows read.
         build_model(root)
-        record = run_model(root, directory, "model_dac_record", [f"+params={params_path}", "+test=dac"])
-        scale = full_scale(model_dac(record))
-        track_vos = vos if vos is not None else 0.02
-        names = ["track_residual_mv", "track_settle_us"]
-        track_text = run_model(root, directory, "model_track", [
-            f"+params={params_path}", "+test=track", f"+vos={track_vos!r}"])
-        half_text = run_model(root, directory, "model_track_half", [
-            f"+params={params_path}", "+test=track", f"+vos={track_vos!r}",
-            f"+rdt={HALF_THRESHOLD}", f"+rut={HALF_THRESHOLD}"])
-        track = model_figures(track_text, names)
-        half = model_figures(half_text, names)
-
-        # The model's own remarks, such as a settling time that is only the run length. An
-        # equals sign would make signoff read the line as a figure.
-        for label, text in (("tracking", track_text), ("tracking with RDT and RUT at 1/2", half_text)):
-            for line in text.splitlines():
-                if line.startswith("#"):
-                    print(f"model bench, {label}: {line.lstrip('# ').replace('=', ':')}")
-
-        # Only model_agreement reads a code error, and it runs at the specification's two
-        # offsets. A run with no offset (the tracking and full-scale rows) leaves out both
-        # calibrations, which saves a 6 min transistor run at every corner.
-        agreement = None
-        if vos is not None:
-            model = model_figures(run_model(root, directory, "model_cal", [
-                f"+params={params_path}", "+test=cal", f"+vos={vos!r}"]), ["final_code", "residual_mv", "settle_us"])
-            transistor = transistor_code(root, directory, header, netlist, vos)
-            error = code_error(model["final_code"], transistor["final_code"])
-            print(f"model bench: model residual {model['residual_mv']:.3f} mV, settled {model['settle_us']:.3f} us")
-            print(f"model bench: transistor residual {transistor['residual_mv']:.3f} mV")
-            agreement = (int(model["final_code"]), transistor["final_code"], error)
+        if vos is None:
+            figures = record_and_track(root, directory, params_path)
+        else:
+            figures = agreement(root, directory, header, netlist, params_path, vos)
     except BenchError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"dac_full_scale_mv = {scale * 1e3:.4f}")
-    print(f"track_residual_mv = {track['track_residual_mv']:.4f}")
-    print(f"track_settle_us = {track['track_settle_us']:.4f}")
-    print(f"track_residual_half_mv = {half['track_residual_mv']:.4f}")
-    print(f"track_settle_half_us = {half['track_settle_us']:.4f}")
-    if agreement is not None:
-        print(f"model_code = {agreement[0]}")
-        print(f"transistor_code = {agreement[1]}")
-        print(f"code_error_lsb = {agreement[2]}")
+    for name, text in figures:
+        print(f"{name} = {text}")
     return 0
 
 

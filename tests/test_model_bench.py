@@ -43,11 +43,8 @@ def chain_log(gain=79.0, base=-0.0394, steps=None, swing=1.16, shift=2.4e-3, cli
     return "\n".join(lines) + "\n"
 
 
-def gain_log(gains=None, bandwidth=4.67e6):
-    gains = gains or [10 ** (setting / 10) for setting in range(20)]
-    lines = ["Note: Starting dynamic gmin stepping"]
-    lines += [f"gainpoint {setting} {gain!r}" for setting, gain in enumerate(gains)]
-    lines.append(f"bandwidth {bandwidth!r}")
+def gain_log(gain=10 ** 1.9, bandwidth=4.67e6, setting=19):
+    lines = ["Note: Starting dynamic gmin stepping", f"gainpoint {setting} {gain!r}", f"bandwidth {bandwidth!r}"]
     return "\n".join(lines) + "\n"
 
 
@@ -67,9 +64,19 @@ def case(name):
 # gain deck
 
 def test_gain_known_answer():
-    gains, bandwidth = model_bench.parse_gain(gain_log())
-    assert gains[0] == pytest.approx(1.0) and gains[19] == pytest.approx(10 ** 1.9)
-    assert bandwidth == pytest.approx(4.67e6)
+    gain, bandwidth = model_bench.parse_gain(gain_log(gain=78.9111, bandwidth=4.66842e6))
+    assert gain == pytest.approx(78.9111) and bandwidth == pytest.approx(4.66842e6)
+
+
+def test_gain_of_another_setting_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_gain(gain_log(gain=63.11, setting=18))
+
+
+def test_gain_read_twice_fails():
+    text = gain_log() + "gainpoint 19 78.9\n"
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_gain(text)
 
 
 @pytest.mark.parametrize("name", ["model_gain_garbled.log", "model_gain_missing.log"])
@@ -90,8 +97,7 @@ def test_dac_known_answer():
     steps = ideal_steps()
     steps["t9"] *= 1.01
     steps["m3"] *= 0.98
-    gains = [1.0] * 19 + [79.0]
-    values = model_bench.parameters(gains, 4.67e6, model_bench.parse_chain(chain_log(steps=steps)),
+    values = model_bench.parameters(79.0, 4.67e6, model_bench.parse_chain(chain_log(steps=steps)),
                                     model_bench.parse_comparator(comparator_log()))
     assert values["dac_base_v"] == pytest.approx(-0.0394, abs=1e-9)
     for line in LINES:
@@ -152,7 +158,7 @@ def test_chain_bad_log_fails(name):
 # comparator deck
 
 def test_comparator_known_answer():
-    values = model_bench.parameters([1.0] * 19 + [79.0], 4.67e6, model_bench.parse_chain(chain_log()),
+    values = model_bench.parameters(79.0, 4.67e6, model_bench.parse_chain(chain_log()),
                                     model_bench.parse_comparator(comparator_log(0.35e-3, -0.15e-3)))
     assert values["comparator_offset_v"] == pytest.approx(0.1e-3)
     assert values["comparator_deadband_v"] == pytest.approx(0.5e-3)
@@ -165,7 +171,7 @@ def test_comparator_trips_in_either_order():
 
 def test_comparator_crossed_trips_fail():
     with pytest.raises(model_bench.BenchError):
-        model_bench.parameters([1.0] * 19 + [79.0], 4.67e6, model_bench.parse_chain(chain_log()),
+        model_bench.parameters(79.0, 4.67e6, model_bench.parse_chain(chain_log()),
                                model_bench.parse_comparator(comparator_log(-0.15e-3, 0.35e-3)))
 
 
@@ -179,7 +185,7 @@ def test_comparator_bad_log_fails(text):
 # parameter file
 
 def test_parameter_file_round_trip(tmp_path):
-    values = model_bench.parameters([1.0] * 19 + [79.0], 4.67e6, model_bench.parse_chain(chain_log()),
+    values = model_bench.parameters(79.0, 4.67e6, model_bench.parse_chain(chain_log()),
                                     model_bench.parse_comparator(comparator_log()))
     path = tmp_path / "params.txt"
     model_bench.write_params(path, values, ["test corner"])
@@ -190,7 +196,9 @@ def test_parameter_file_round_trip(tmp_path):
         name, value = line.split()
         read[name] = float(value)
     assert list(read) == list(values)
-    assert len(read) == 20 + 2 + 1 + 25 + 2
+    # gain at 38 dB, bandwidth and swing, DAC base and lines, comparator; no other setting's gain
+    assert len(read) == 3 + 1 + 25 + 2
+    assert read["gain_19"] == pytest.approx(79.0) and "gain_0" not in read
     for name, value in values.items():
         assert read[name] == pytest.approx(value, rel=1e-8)
 
@@ -319,3 +327,80 @@ def test_script_with_missing_netlist_fails(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode != 0
     assert "=" not in run.stdout
+
+
+# runs with and without an offset
+
+def canned_run(monkeypatch, tmp_path, vos=None):
+    """One bench run with the block decks, the model and the transistor calibration answered from canned logs."""
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name in ("DIR", "HEADER", "NETLIST", "CORNER", "VOS"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    if vos is not None:
+        monkeypatch.setenv("SIGNOFF_VOS", vos)
+
+    logs = {"model_gain": gain_log(gain=79.0), "model_dac": chain_log(), "model_comparator": comparator_log()}
+    answers = {"model_dac_record": model_dac_log(ideal_dac()),
+               "model_cal": "final_code = 253\nresidual_mv = 3.3\nsettle_us = 10.5\n",
+               "model_track": "track_residual_mv = 76.0\n# not back\ntrack_settle_us = 100\n",
+               "model_track_half": "track_residual_mv = 26.7\ntrack_settle_us = 24.0\n"}
+    ran = []
+
+    def ngspice(deck, name, directory):
+        ran.append(name)
+        return logs[name]
+
+    def run_model(root, directory, name, arguments):
+        ran.append(name)
+        return answers[name]
+
+    def transistor_code(root, directory, header, netlist, offset):
+        ran.append("cal")
+        return {"final_code": 250, "residual_mv": 3.0}
+
+    monkeypatch.setattr(model_bench, "write_spiceinit", lambda directory: None)
+    monkeypatch.setattr(model_bench, "build_model", lambda root: None)
+    monkeypatch.setattr(model_bench, "ngspice", ngspice)
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    monkeypatch.setattr(model_bench, "transistor_code", transistor_code)
+    return ran
+
+
+def printed_figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_run_without_offset_records_and_tracks(monkeypatch, tmp_path, capsys):
+    ran = canned_run(monkeypatch, tmp_path)
+    assert model_bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures == {"dac_full_scale_mv": f"{511.5 * 77e-3:.4f}", "track_residual_mv": "76.0000",
+                       "track_settle_us": "100.0000", "track_residual_half_mv": "26.7000",
+                       "track_settle_half_us": "24.0000"}
+    assert ran == ["model_gain", "model_dac", "model_comparator", "model_dac_record", "model_track", "model_track_half"]
+    params = (tmp_path / "params.txt").read_text()
+    assert "gain_19 79\n" in params and "gain_18" not in params
+
+
+@pytest.mark.parametrize("vos", ["0.02", "-0.02"])
+def test_run_at_an_offset_compares_codes_only(monkeypatch, tmp_path, capsys, vos):
+    ran = canned_run(monkeypatch, tmp_path, vos)
+    assert model_bench.main() == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures == {"model_code": "253", "transistor_code": "250", "code_error_lsb": "3"}
+    assert ran == ["model_gain", "model_dac", "model_comparator", "model_cal", "cal"]
+
+
+def test_run_with_a_garbled_block_log_fails(monkeypatch, tmp_path, capsys):
+    ran = canned_run(monkeypatch, tmp_path, "0.02")
+    monkeypatch.setattr(model_bench, "ngspice", lambda deck, name, directory: case("model_gain_garbled.log"))
+    assert model_bench.main() != 0
+    assert " = " not in capsys.readouterr().out
+    assert "cal" not in ran
