@@ -7,6 +7,14 @@ import sys
 
 CODES = 1024
 SEGMENT = 8
+UNIT = 64
+# Every distinct segment carry: the fifteen MSB carries, each a unit against the sixteenth
+# unit's tree, and the seven middle carries, each a middle part against the LSB parts, read
+# with T0 to T7 high. A log with more carries has every one of them evaluated too.
+MIDDLE_STATE = CODES // 2
+CARRIES = [UNIT * k for k in range(1, CODES // UNIT)] + \
+    [MIDDLE_STATE + SEGMENT * k for k in range(1, UNIT // SEGMENT)]
+NEEDED = {0, CODES - 1} | {code for carry in CARRIES for code in (carry - 1, carry)}
 
 
 class MeasureError(Exception):
@@ -41,15 +49,14 @@ def parse(lines):
         raise MeasureError("no dacgain line")
     if gain <= 0:
         raise MeasureError(f"chain gain {gain:.4g} is not positive")
-    needed = {0, CODES - 1} | {c for k in range(1, CODES // SEGMENT) for c in (SEGMENT * k - 1, SEGMENT * k)}
-    missing = sorted(needed - points.keys())
+    missing = sorted(NEEDED - points.keys())
     if missing:
         raise MeasureError(f"{len(missing)} codes missing, first {missing[0]}")
     return gain, points
 
 
 def measure(gain, points):
-    """Input-referred full scales and the least DNL over the segment carries."""
+    """Input-referred full scales and the least DNL over the segment carries that were read."""
     span = points[CODES - 1] - points[0]
     if span <= 0:
         raise MeasureError("output falls with the code, the DAC polarity is reversed")
@@ -60,7 +67,8 @@ def measure(gain, points):
     carries = {}
     for k in range(1, CODES // SEGMENT):
         code = SEGMENT * k
-        carries[code] = (points[code] - points[code - 1]) / lsb - 1
+        if code in points and code - 1 in points:
+            carries[code] = (points[code] - points[code - 1]) / lsb - 1
     worst = min(carries, key=carries.get)
     return {
         "gain": gain,
@@ -86,7 +94,7 @@ def main(argv):
         print(f"dac_measure: {error}", file=sys.stderr)
         return 1
 
-    msb_carries = {c: v for c, v in result["carries"].items() if c % 64 == 0}
+    msb_carries = {c: v for c, v in result["carries"].items() if c % UNIT == 0}
     worst_msb = min(msb_carries, key=msb_carries.get)
     print(f"dac chain gain at 0 dB {result['gain']:.5f}, input LSB {result['lsb_in_uv']:.2f} uV")
     print(f"dac full scale +{result['positive_mv']:.3f} mV, -{result['negative_mv']:.3f} mV (input)")
