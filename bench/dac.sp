@@ -27,7 +27,7 @@ vcompen comp_en 0 dc 0
 * (519, 520 ... 567, 568) and 1023, in rising order. A middle carry compares one middle
 * part with the LSB parts whatever the MSB lines. On the 256 indices of the former bench
 * its 16 repeats differed by 0.015 LSB at most, and the one with T0 to T7 high came within
-* 0.004 LSB of the least (notes on the run time of the dac and psrr benches).
+* 0.004 LSB of the least (notes on the run time of the dac, psrr and model benches).
 * A DC sweep of the code fell back to gmin stepping at about half its points, because the
 * steering inverters flip rail to rail in one Newton step. Stepping the code in a transient,
 * with each line moving over one 2 ns edge, passes every flip without that.
@@ -118,7 +118,7 @@ cloadn voutn 0 1p
 * at the comparator, whose SR latch holds either state with the clock low and whose latch tail
 * and keeper nodes hang on leakage; seven of 20 samples took ngspice's transient fallback.
 * From the tt operating point of every node Newton converges directly in 5 to 14 iterations
-* at tt, fast_hot and in those samples (notes on the run time of the dac and psrr benches).
+* at tt, fast_hot and in those samples (notes on the run time of the dac, psrr and model benches).
 .include $ROOT/bench/dac_nodeset.spice
 
 .control

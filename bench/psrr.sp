@@ -8,7 +8,7 @@ cahpga input-referred supply rejection at 1 MHz and 38 dB, DAC trimmed to null t
 * runs the wrong way between 0.3 and 0.4 V, so with a 1 pS shunt the gmin stepping from 0 V
 * folds there, and in about one mismatch sample in three every operating point fell back to
 * ngspice's transient one. A 10 pS shunt keeps the plates monotonic and moves the output by
-* under 10 uV (notes on the run time of the dac and psrr benches).
+* under 10 uV (notes on the run time of the dac, psrr and model benches).
 .option rshunt=1e11
 .options keepopinfo
 .csparam level={dvdd}

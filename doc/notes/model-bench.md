@@ -8,11 +8,11 @@ Three small decks under bench/model include `$SIGNOFF_HEADER` and `$SIGNOFF_NETL
 
 | Deck | Measures | How | Time at tt |
 |---|---|---|---|
-| gain.sp | gain_0 to gain_19, bandwidth_hz | the gain bench's loop: a fresh operating point for each setting (alterparam and reset), AC at 100 kHz from the source ahead of the 100 ohm resistors, and at 38 dB a sweep to 100 MHz for the -3 dB point | 101 to 103 s |
-| dac.sp | dac_t0 to dac_b2, dac_base_v, swing_v | the chain at 38 dB in one stepped transient, 29 indices held 1 us each | 52 to 77 s |
-| comparator.sp | comparator_offset_v, comparator_deadband_v | the comparator bench's ramp of 0.1 mV a cycle from -4 mV to +4 mV and back, with the bias block | 30 to 35 s |
+| gain.sp | gain_19, bandwidth_hz | one operating point at 38 dB, AC from the source ahead of the 100 ohm resistors, swept from 100 kHz to 100 MHz; the gain at 100 kHz and the -3 dB point | 4.9 to 5.1 s |
+| dac.sp | dac_t0 to dac_b2, dac_base_v, swing_v | the chain at 38 dB in one stepped transient, 29 indices held 1 us each | 57 to 74 s |
+| comparator.sp | comparator_offset_v, comparator_deadband_v | the comparator bench's ramp of 0.1 mV a cycle from -4 mV to +4 mV and back, with the bias block | 30 to 37 s |
 
-The times are from the runs below, on a machine shared with several other ngspice runs. The three decks took 3.0 to 3.5 min together at tt, 3.7 to 3.8 min at fast_hot and 4.6 to 5.1 min at slow_cold, where the gain deck alone took 176 to 182 s. The gain deck is the largest part, because each of its 20 operating points falls back to gmin stepping. Each setting is reached with `reset`, since an operating point that starts from the one before fails to converge at some settings (gain stage notes).
+The times are from the runs of the run time table below, on a machine shared with other ngspice runs. The gain deck used to sweep all 20 settings, each with a fresh operating point from gmin stepping (101 to 108 s at tt, 176 to 182 s at slow_cold). The model reads no gain but that of 38 dB, where the calibration and the tracking run, so the other 19 settings are no longer simulated and their gains are not in params.txt. The model leaves a gain out of the parameter file only if no run selects its setting (model notes).
 
 ### DAC lines at 38 dB
 
@@ -28,16 +28,25 @@ The comparator is simulated alone with the bias block, driven through 5 kohm and
 
 ## Runs
 
-signoff runs the bench three times at each corner: at vos = -0.02 and +0.02 for model_agreement, and once with no offset for tracking_residual, tracking_time and model_dac_full_scale. Every run does the block simulations, writes params.txt in its run folder, builds the model (`make -s model logic`, under a lock, because the corners start together) and runs the model's DAC record and its two tracking runs. dac_full_scale_mv is the smaller full scale of the model's 1024 codes from `+test=dac`, as the dac bench defines it. Tracking uses the row's offset for the calibration ahead of the step, or 20 mV in a run without one.
+signoff runs the bench three times at each corner: at vos = -0.02 and +0.02 for model_agreement, and once with no offset for tracking_residual, tracking_time and model_dac_full_scale. Every run does the block simulations at its corner, writes params.txt in its run folder and builds the model (`make -s model logic`, under a lock, because the corners start together). The run with no offset then runs the model's DAC record and its two tracking runs, and a run at an offset runs the model's calibration and the transistor calibration, since those are all that their rows read. Each run therefore prints only its own rows' figures, and `signoff sim ... model --at vos=0.02` judges only model_agreement. dac_full_scale_mv is the smaller full scale of the model's 1024 codes from `+test=dac`, as the dac bench defines it. Tracking calibrates at 20 mV ahead of the step.
 
-Only a run with an offset runs the model's calibration and the transistor calibration. The transistor run is bench/cal.sp itself, with the header and netlist included after its title and its `vos` parameter set to the row's value, and scripts/cal_measure.py reads its final code at DCOC_DONE. code_error_lsb is the difference of the two final codes. A run with no offset leaves both calibrations out, which saves 7 to 9 min of a loaded core at every corner.
+| The model's test | Parameters it reads | Run |
+|---|---|---|
+| DAC record (`+test=dac`) | dac_base_v and the 25 line steps (dac_base_v cancels in the full scale) | no offset |
+| tracking (`+test=track`) | gain_19, bandwidth_hz, swing_v, the DAC, comparator_offset_v and comparator_deadband_v | no offset |
+| calibration (`+test=cal`) | the same | at an offset |
 
-| Figure | Row | Read in |
+Every test reads every block deck, because the line steps are referred to the input through gain_19 and both the calibration and the tracking run the whole chain at 38 dB.
+
+A run with an offset runs the transistor calibration. The transistor run is bench/cal.sp itself, with the header and netlist included after its title and its `vos` parameter set to the row's value, and scripts/cal_measure.py reads its final code at DCOC_DONE. code_error_lsb is the difference of the two final codes. A run with no offset leaves both calibrations out, which saves 7 to 9 min of a loaded core at every corner.
+
+| Figure | Row | Printed in |
 |---|---|---|
 | code_error_lsb | model_agreement (2 LSB max) | runs at vos = -0.02 and +0.02 |
 | track_residual_mv, track_settle_us | tracking_residual, tracking_time (stretch) | run with no offset |
 | dac_full_scale_mv | model_dac_full_scale (22 mV min) | run with no offset |
-| track_residual_half_mv, track_settle_half_us, model_code, transistor_code | none, for information | every run that prints them |
+| track_residual_half_mv, track_settle_half_us | none, for information | run with no offset |
+| model_code, transistor_code | none, for information | runs at an offset |
 
 ## Results
 
@@ -74,6 +83,32 @@ The model's full scales match those of the dac bench at the three corners (offse
 The block parameters at tt are gain_19 = 78.911 (37.94 dB), a bandwidth of 4.668 MHz, a swing of 1.161 V, a comparator offset of 0.15 uV and a dead band of 0.108 mV. The dac bench at tt (`signoff sim signoff/cahpga.toml dac --corner tt --samples 0`) gives a full scale of 39.656 mV against the model's 39.658 mV.
 
 At the normal thresholds the tracking loop does not move the code for a 1 mV step, so the 79 mV it leaves at the output stays, and track_settle_us is the model's run length of 100 us. With RDT = RUT = 1/2 the model's code moves by 12 LSB (253 to 241 at +20 mV) and the output comes back within 15 mV after 24 us. The controller's later normal-mode change, which takes each fast step on two windows before it doubles, leaves every tracking figure above as it was. The model runs `vvp -n build/model/cahpga_model.vvp +params=FILE +test=track +vos=0.02`, with and without `+rdt=16 +rut=16`, on the parameter files of the three runs with no offset gave the same residuals and times to the last digit.
+
+## Run time
+
+`signoff sim signoff/cahpga.toml model --corner tt --samples 0 -j 1`, coarse stage extracted, on the 8-core machine shared with other ngspice runs (load average 2 to 7). Before is commit bee5574 with `--at vos=0.02`, one run whose block part is the same as in the run with no offset. Block and model times are wall times that the bench prints (after) or the time stamps of the decks' logs (before), and the transistor calibration's is its own `rusage` analysis time in cal.log.
+
+| Part of a run | Before | After, no offset | After, +20 mV | After, -20 mV |
+|---|---|---|---|---|
+| gain deck | 108 s (20 settings) | 4.9 s | 4.9 s | 5.1 s |
+| chain deck | 76 s | 73.5 s | 57.4 s | 73.5 s |
+| comparator deck | 37 s | 34.6 s | 30.1 s | 36.6 s |
+| block simulations | 221 s | 112.9 s | 92.3 s | 115.2 s |
+| model runs | 5 s (record, two tracking runs, calibration) | 3.3 s (record, two tracking runs) | 0.2 s (calibration) | 0.2 s |
+| transistor calibration | 490 s | | 494 s | 536 s |
+
+The figures did not move. params.txt of the run with no offset holds the same values as before for every name it still has, and the printed figures are equal to the last digit:
+
+| Figure | Before (+20 mV run) | After |
+|---|---|---|
+| gain_19, bandwidth, swing | 78.911, 4.668 MHz, 1.1612 V | 78.911, 4.668 MHz, 1.1612 V |
+| dac_full_scale_mv | 39.6579 | 39.6579 (no offset) |
+| track_residual_mv, track_settle_us | 75.5787, 100 | 75.5787, 100 (no offset) |
+| track_residual_half_mv, track_settle_half_us | 26.6214, 23.9443 | 26.6214, 23.9443 (no offset) |
+| model_code, transistor_code, code_error_lsb at +20 mV | 253, 253, 0 | 253, 253, 0 |
+| the same at -20 mV | 769, 769, 0 (Results above) | 769, 769, 0 |
+
+Over the nine runs of a sign-off the block part falls from about 9 x 3.7 = 33 min to about 9 x 1.8 = 16 min on this machine, and the six transistor calibrations (8 to 9 min each) stay as they are.
 
 ## Planted fault
 

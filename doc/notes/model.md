@@ -17,11 +17,11 @@ The pole holds its state at the swing while the output is clipped, as the op-amp
 
 ## Parameters
 
-The parameter file has one `name value` pair a line in SI units, and `#` starts a comment. A missing or unreadable file, a missing, repeated or unknown name, a line that is not a name and one number, or a value out of range (a gain, bandwidth or swing that is not positive, a negative dead band) ends the run with `$fatal`. tests/cases/model_nominal.params holds the nominal figures of the design, written by hand, and is what the controller testbench and the records below use.
+The parameter file has one `name value` pair a line in SI units, and `#` starts a comment. A missing or unreadable file, a missing, repeated or unknown name, a line that is not a name and one number, or a value out of range (a gain, bandwidth or swing that is not positive, a negative dead band) ends the run with `$fatal`. The gains alone may be left out: a run whose tap lines select a setting without its gain ends with `$fatal` at that moment, and a tap word that is not one-hot makes the output unknown when gain_0 is missing. The model bench writes gain_19 only, since every run on its parameter files stays at 38 dB (tests/cases/model_38db.params is the nominal file written the same way). tests/cases/model_nominal.params holds the nominal figures of the design, written by hand, and is what the controller testbench and the records below use.
 
 | Name | Meaning | Nominal |
 |---|---|---|
-| gain_0 ... gain_19 | gain from the source to the output at 100 kHz for GAIN 0 to 19, V/V | 10^(GAIN/10) |
+| gain_0 ... gain_19 | gain from the source to the output at 100 kHz for GAIN 0 to 19, V/V; each may be left out | 10^(GAIN/10) |
 | bandwidth_hz | -3 dB bandwidth at 38 dB, the one pole used at every setting | 2.95 MHz (gain bench, tt, schematic) |
 | swing_v | differential output at which the chain clips | 1.1 V |
 | dac_base_v | DAC voltage with every line low, chain offset included | -511.5 LSB |

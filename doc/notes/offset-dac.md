@@ -55,7 +55,7 @@ The 11 uA sink in the bias block now sees IBDAC 75 to 90 mV higher and carries 4
 
 ## Results
 
-The dac bench (bench/dac.sp, scripts/dac_measure.py) steps the code through the chain at 0 dB, reads the output on either side of every carry and at both ends, and refers it to the input through the chain gain from a 4 mV step of the input. Every run is `signoff sim signoff/cahpga.toml dac --corner C --samples 0 -j 1`, with the `--at` settings shown. The coarse stage is drawn, so signoff simulates its extraction in the other benches unless `--schematic` is given, but the dac bench builds the chain from the coarse stage's schematic parts (coarse_stage_parts), so every figure here is on the schematic. The runs with the 7.1 k resistors are in /work/runs/dacfix (r1_*). The first-resistor figures for the two crossings at 1.14 V and 85 C are reruns of the same bench (before_*), and those for the four other rows come from the earlier version of this table.
+The dac bench (bench/dac.sp, scripts/dac_measure.py) steps the code through the chain at 0 dB, reads the output on either side of every distinct segment carry and at both ends (the 256 indices of the runs below were cut to 46 later, notes on the run time of the dac, psrr and model benches), and refers it to the input through the chain gain from a 4 mV step of the input. Every run is `signoff sim signoff/cahpga.toml dac --corner C --samples 0 -j 1`, with the `--at` settings shown. The coarse stage is drawn, so signoff simulates its extraction in the other benches unless `--schematic` is given, but the dac bench builds the chain from the coarse stage's schematic parts (coarse_stage_parts), so every figure here is on the schematic. The runs with the 7.1 k resistors are in /work/runs/dacfix (r1_*). The first-resistor figures for the two crossings at 1.14 V and 85 C are reruns of the same bench (before_*), and those for the four other rows come from the earlier version of this table.
 
 | Corner | Full scale (mV, input), first / 7.1 k | Least carry DNL (LSB), first / 7.1 k | Largest carry DNL (LSB), first / 7.1 k |
 |---|---|---|---|
@@ -84,7 +84,7 @@ With the 7.1 k bias resistors, `signoff sim signoff/cahpga.toml psrr --corner tt
 ## Design notes
 
 - Neither direct Newton, gmin stepping nor source stepping found the operating point of the whole chain at 0 dB (singular matrix at nodes inside the coarse strings). The singular nodes all lie between two rsil segments. With `rshunt=1e12` in the simulator options (0.6 pA at mid-supply, far below any current of interest) dynamic gmin stepping converges in about 3 s and gives the same outputs to 1 uV. The psrr bench still starts each op with `optran 0 0 0 100n 10u 0`, which is settled after 10 us (10, 20 and 40 us agree to 1e-11 V, 2 us is 9 uV off).
-- Each `op` starts again from zero, so the first dac bench spent about 2.7 s on every one of its 258 points (12 min a run). A DC sweep over the code took it to about 7.5 min at tt, and the stepped transient described in the notes on the run time of the dac and psrr benches to about 2.5 min on an idle core.
+- Each `op` starts again from zero, so the first dac bench spent about 2.7 s on every one of its 258 points (12 min a run). A DC sweep over the code took it to about 7.5 min at tt, and the stepped transient described in the notes on the run time of the dac, psrr and model benches to about 2.5 min on an idle core.
 - The first dac deck set coarse=0 and fine=0 ahead of the fixture, whose own .param line then won, so the bench ran at 38 dB and every code saturated the output. The deck now drives its own tap lines at 0 dB.
 - Vectors made with `let` belong to the plot of the last analysis and vanish at the next op, which broke the loop counter and the supply level. The psrr deck keeps its loop state in `set` variables.
 - With rsil mismatch as well (res_typ_mismatch), the transient op of the whole chain ends in NaN at the first point. The DAC and the bias block alone solve with that library, so the cause is elsewhere in the chain.

@@ -47,4 +47,4 @@ In the coarse stage the inner plates of the two feedback capacitors that are swi
 
 ## Supply rejection bench
 
-The ramped fallback went into the psrr bench as well, and the clean-clone CI run then timed out in 7 of its 20 tt mismatch samples (10 min each): in those samples gmin and source stepping fail at every trim op, and each op falls through to the ramped transient. Before it, the same 20 samples passed within the time-out with ngspice's own fallback. The psrr bench is back to the deck without the ramp, and its fast_hot -40 C case stays in the pending list.
+The ramped fallback went into the psrr bench as well, and the clean-clone CI run then timed out in 7 of its 20 tt mismatch samples (10 min each): in those samples gmin and source stepping fail at every trim op, and each op falls through to the ramped transient. Before it, the same 20 samples passed within the time-out with ngspice's own fallback. The psrr bench is back to the deck without the ramp, and its fast_hot -40 C case stays in the pending list. The cause of those fallbacks at tt was found later in the switched-out feedback plates of the coarse stage, and the bench now runs with a 10 pS shunt and 8 cold solves a sample (notes on the run time of the dac, psrr and model benches). Its fast_hot -40 C case was not run again.
