@@ -80,12 +80,12 @@ xroutes2 0 midp2 midn2 idacp2 idacn2 voutp2 voutn2 vcm2 vbn2 vbp2 ibdac2 clk com
 + hi lo lo lo lo hi lo lo lo pga_core_routes
 
 .control
-* With both chains in one deck, gmin and source stepping fail, and ngspice ends every
-* operating point with its transient fallback after about 30 s of stepping. Going there
-* at once gives the same solution in a quarter of the time. The supplies are ramped in
-* over 2 us, since a transient that starts at full supply stops with a too small time
-* step at fast_hot and -40 C.
-optran 0 0 0 10n 10u 2u
+* scripts/solved_point.py runs this deck with every node set near a solved operating
+* point, from which Newton's method converges at once. Without it, each of the nine
+* operating points below took 10 to 50 s of gmin or source stepping, or ended in ngspice's
+* transient fallback, whose end lies off the true point (the DAC reference 65 mV high).
+* The fallback stays as a last resort, with the supplies ramped in over 2 us.
+optran 1 1 1 10n 10u 2u
 op
 let vcmref = v(vcm)
 let cmc = (v(midp) + v(midn))/2 - vcmref
