@@ -48,3 +48,23 @@ In the coarse stage the inner plates of the two feedback capacitors that are swi
 ## Supply rejection bench
 
 The ramped fallback went into the psrr bench as well, and the clean-clone CI run then timed out in 7 of its 20 tt mismatch samples (10 min each): in those samples gmin and source stepping fail at every trim op, and each op falls through to the ramped transient. Before it, the same 20 samples passed within the time-out with ngspice's own fallback. The psrr bench is back to the deck without the ramp, and its fast_hot -40 C case stays in the pending list. The cause of those fallbacks at tt was found later in the switched-out feedback plates of the coarse stage, and the bench now runs with a 10 pS shunt and 8 cold solves a sample (notes on the run time of the dac, psrr and model benches). Its fast_hot -40 C case was not run again.
+
+## Stability bench from a solved point
+
+The stability bench holds two chains, the drawn stage for the differential loops and the fine CMFB loop, and the schematic parts for the coarse CMFB loop. It needs nine operating points, one for the common-mode printout and one in front of each of its eight AC analyses, because ngspice solves the operating point again from a cold start in every `ac`. With both chains in one deck, Newton's method never converges from cold, even with 2,000 iterations. Dynamic gmin stepping finds the point at tt in 10 to 13 s, fails at slow_cold (where source stepping then finds it in about 40 s), and at fast_hot on the merged extraction every kind of stepping fails and ngspice ends in its transient fallback. The committed deck went to the fallback at once, and its end lies off the true point. At tt the DAC reference node sat 65 mV high (0.515 against 0.4505 V) and the coarse output common mode 0.9 mV off, which moved the coarse margin by 0.3 deg.
+
+From a solved point the picture is different. With a `.nodeset` on every node taken from a solved operating point, Newton converges in 0.7 s, and the following AC sweep of 220 points takes 1.4 s. Nodesets on the 47 top-level nodes alone, on the nodes that sit at a rail, or on any one block alone, did not help. Leaving any one block out of the full set still converged, except the drawn stage.
+
+So the stability bench is now a command bench, `scripts/solved_point.py bench/stability.sp`. It runs the deck's circuit once with only an operating point (Newton, gmin and source stepping, then the ramped transient), writes the node voltages with `wrnodev`, and runs the deck again with every node as a nodeset. The second run starts with an operating point of its own and writes it out, and the script prints how far it lies from the solved one, leaving out the 226 floating rsil bodies, which have no DC path. Where the solve ended in the transient fallback, Newton's method in the second run still lands on the true point. An operating point of the second run that falls back to the transient fails the bench.
+
+Both ways of reaching the point were compared by hand on Magic's extraction at tt, `ngspice` on copies of the stability deck that signoff wrote: gmin stepping before every analysis and the two-pass deck gave the same margins to the fourth digit (75.0539, 73.8535, 55.9576 and 53.11 deg), against 74.7294, 73.7796, 55.9408 and 53.1203 deg from the transient fallback.
+
+| Corner (`signoff sim signoff/cahpga.toml stability --corner tt,slow_cold,fast_hot --samples 0 -j 3`, merged extraction) | Solve | Deck | Margins: coarse, fine, CMFB coarse, CMFB fine (deg) |
+|---|---|---|---|
+| tt | dynamic gmin | Newton alone | 74.909, 73.852, 55.958, 53.125 |
+| slow_cold | dynamic and true gmin failed, source stepping | Newton alone | 88.774, 80.228, 56.895, 53.639 |
+| fast_hot | every stepping failed, transient fallback | Newton alone, DAC reference 74 mV below the solve | 63.606, 66.571, 54.445, 51.099 |
+
+The three runs took 60 s of wall time side by side on the 8-core machine with three other runs busy, against 16 min for the three runs of the committed deck in the last clean-clone CI and 8 min 53 s for one run at tt on a quiet machine.
+
+The gain bench was tried the same way and gains nothing: every one of its 20 settings moves the tap switches between its operating points, so from the solved point of the first setting 12 of 21 points at tt still needed gmin or source stepping, and at fast_hot one fell back to the transient. It keeps its own deck. A 10 pS shunt in the gain deck, which helps the psrr bench, left five transient points at fast_hot.
