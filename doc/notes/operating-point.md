@@ -65,6 +65,6 @@ Both ways of reaching the point were compared by hand on Magic's extraction at t
 | slow_cold | dynamic and true gmin failed, source stepping | Newton alone | 88.774, 80.228, 56.895, 53.639 |
 | fast_hot | every stepping failed, transient fallback | Newton alone, DAC reference 74 mV below the solve | 63.606, 66.571, 54.445, 51.099 |
 
-The three runs took 60 s of wall time side by side on the 8-core machine with three other runs busy, against 16 min for the three runs of the committed deck in the last clean-clone CI and 8 min 53 s for one run at tt on a quiet machine.
+The three runs took 60 s of wall time side by side on the 8-core machine with three other runs busy, against 16 min for the three runs of the committed deck in the last clean-clone CI and 8 min 53 s for one run of it at tt while other runs shared the machine.
 
 The gain bench was tried the same way and gains nothing: every one of its 20 settings moves the tap switches between its operating points, so from the solved point of the first setting 12 of 21 points at tt still needed gmin or source stepping, and at fast_hot one fell back to the transient. It keeps its own deck. A 10 pS shunt in the gain deck, which helps the psrr bench, left five transient points at fast_hot.
