@@ -3,11 +3,13 @@ cahpga gain of the 20 settings at 100 kHz and the -3 dB point at 38 dB
 .param coarse=0 fine=0
 .include $ROOT/bench/fixture.spice
 
-* The taps are moved with alterparam and reset, since an operating point
-* that starts from the previous setting often fails to converge.
+* scripts/solved_point.py runs this deck with every node set near a solved operating point of
+* the coarse tap in use, which the .if that it adds picks again on every reset. From there
+* Newton's method converges for each fine tap. From a cold start, gmin and source stepping
+* failed at up to 11 of the 21 points, and 8 of them at fast_hot ended in the transient fallback.
 .control
-* At fast_hot and -40 C gmin and source stepping fail and ngspice's own transient
-* fallback stops with a too small time step, so the fallback ramps the supplies in.
+* The fallback stays as a last resort, with the supplies ramped in, since at fast_hot and
+* -40 C ngspice's own transient fallback stops with a too small time step.
 optran 1 1 1 10n 10u 2u
 setplot const
 let worst = 0

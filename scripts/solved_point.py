@@ -6,7 +6,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_bench import BenchError, ngspice, run_deck, write_spiceinit  # noqa: E402
+from spice_deck import BenchError, ngspice, run_deck, write_spiceinit  # noqa: E402
 
 # ngspice's own notes on how an operating point was reached
 PATH_NOTES = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "Starting source stepping",
@@ -14,12 +14,16 @@ PATH_NOTES = ("Starting dynamic gmin stepping", "Starting true gmin stepping", "
 IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
-# pass one: the deck's circuit with its control block replaced
-SOLVE = """.control
+# pass one: the deck's circuit with its control block replaced, one operating point for each
+# value of a parameter that the deck steps, if it steps one
+SOLVE_START = """.control
 optran 1 1 1 10n 10u 2u
-op
-wrnodev {name}
-.endc
+"""
+SOLVE_POINT = """alterparam {name} = {value}
+reset
+"""
+SOLVE_WRITE = """op
+wrnodev {path}
 """
 
 
@@ -71,6 +75,40 @@ def largest_shift(solved, reached, floating=frozenset()):
     return abs(solved[node] - reached[node]), node
 
 
+def parse_each(text):
+    """NAME=V1,V2,... into the name and its values; the values must be plain numbers."""
+    name, _, values = text.partition("=")
+    values = values.split(",")
+    if not re.match(r"^[a-z_]\w*$", name, re.IGNORECASE) or not all(NUMBER.match(value) for value in values):
+        raise BenchError(f"cannot read {text!r}, need NAME=V1,V2,...")
+    if len(set(values)) != len(values):
+        raise BenchError(f"{text!r} repeats a value")
+    return name, values
+
+
+def solve_deck(each):
+    """Control block of the solve: one operating point, or one for each value of a parameter."""
+    if each is None:
+        return SOLVE_START + SOLVE_WRITE.format(path="solved.ic") + ".endc\n.end\n"
+    name, values = each
+    points = "".join(SOLVE_POINT.format(name=name, value=value) +
+                     SOLVE_WRITE.format(path=f"solved_{index}.ic") for index, value in enumerate(values))
+    return SOLVE_START + points + ".endc\n.end\n"
+
+
+def nodeset_include(each):
+    """Lines that pick the nodeset of the parameter's value, which ngspice reads again on every reset."""
+    if each is None:
+        return ".include solved.nodeset\n"
+    name, values = each
+    lines = []
+    for index, value in enumerate(values):
+        lines.append(f"{'.if' if index == 0 else '.elseif'} ({name} == {value})")
+        lines.append(f".include solved_{index}.nodeset")
+    lines.append(".endif")
+    return "\n".join(lines) + "\n"
+
+
 def split_control(deck):
     """The deck's circuit and its control block, which must come once and last."""
     starts = [m.start() for m in re.finditer(r"^\.control\s*$", deck, re.MULTILINE | re.IGNORECASE)]
@@ -89,11 +127,12 @@ def path_counts(directory, name):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: solved_point.py DECK", file=sys.stderr)
+    if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--each"):
+        print("usage: solved_point.py DECK [--each NAME=V1,V2,...]", file=sys.stderr)
         return 2
     root = os.getcwd()
     try:
+        each = parse_each(argv[3]) if len(argv) == 4 else None
         directory = os.environ.get("SIGNOFF_DIR")
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -104,20 +143,24 @@ def main(argv):
 
         # The supplies are ramped in over 2 us if ngspice has to fall back to a transient,
         # since a transient from full supply stops with a too small step at fast_hot and -40 C.
-        ngspice(circuit + SOLVE.format(name="solved.ic") + ".end\n", "solve", directory)
-        path = os.path.join(directory, "solved.ic")
-        if not os.path.isfile(path):
-            raise BenchError("the operating point run wrote no node voltages")
-        with open(path) as handle:
-            solved = node_voltages(handle.read())
-        with open(os.path.join(directory, "solved.nodeset"), "w") as handle:
-            handle.write(nodesets(solved))
+        ngspice(circuit + solve_deck(each), "solve", directory)
+        names = ["solved"] if each is None else [f"solved_{index}" for index in range(len(each[1]))]
+        solved = []
+        for name in names:
+            path = os.path.join(directory, f"{name}.ic")
+            if not os.path.isfile(path):
+                raise BenchError(f"the operating point run wrote no {name}.ic")
+            with open(path) as handle:
+                solved.append(node_voltages(handle.read()))
+            with open(os.path.join(directory, f"{name}.nodeset"), "w") as handle:
+                handle.write(nodesets(solved[-1]))
 
-        # pass two: the deck itself, every node starting at the solved point, with a first
-        # operating point of its own to show that it lands there
+        # pass two: the deck itself, every node starting at a solved point, with a first
+        # operating point of its own (at the first value) to show that it lands there
         first_line, rest = control.split("\n", 1)
-        check = f"{first_line}\nop\nwrnodev reached.ic\n{rest}"
-        log = ngspice(circuit + ".include solved.nodeset\n" + check, "deck", directory)
+        start = "" if each is None else SOLVE_POINT.format(name=each[0], value=each[1][0])
+        check = f"{first_line}\n{start}op\nwrnodev reached.ic\n{rest}"
+        log = ngspice(circuit + nodeset_include(each) + check, "deck", directory)
         path = os.path.join(directory, "reached.ic")
         if not os.path.isfile(path):
             raise BenchError("the deck wrote no node voltages")
@@ -125,7 +168,7 @@ def main(argv):
             reached = node_voltages(handle.read())
         with open(netlist) as handle:
             floating = floating_nets(handle.read())
-        shift, node = largest_shift(solved, reached, floating)
+        shift, node = largest_shift(solved[0], reached, floating)
 
         first = path_counts(directory, "solve")
         second = path_counts(directory, "deck")
@@ -138,13 +181,13 @@ def main(argv):
         print(f"solved_point: {error}", file=sys.stderr)
         return 1
 
-    # ngspice's notes keep their wording, so that a transient operating point is seen in the run log
     print(f"deck's operating point {shift * 1e6:.1f} uV from the solved one at most (at {node}), "
           f"{len(floating)} floating nets left out")
     for label, counts in (("solve", first), ("deck", second)):
         taken = [f"{note.lower().replace('starting ', '').replace(' op started', ' fallback')} x{count}"
                  for note, count in counts.items() if count]
         print(f"{label}: " + (", ".join(taken) if taken else "Newton's method alone"))
+    # ngspice's notes keep their wording, so that a transient operating point is seen in the run log
     for note in PATH_NOTES:
         if second[note]:
             print(f"Note: {note} (the deck from the solved point)")

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import solved_point  # noqa: E402
-from model_bench import BenchError  # noqa: E402
+from spice_deck import BenchError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -74,14 +74,33 @@ def test_split_control():
         solved_point.split_control("t\n.control\nop\n.endc\n.control\nop\n.endc\n")
 
 
-def run(tmp_path, deck):
+def test_parse_each():
+    assert solved_point.parse_each("coarse=0,1,2,3,4") == ("coarse", ["0", "1", "2", "3", "4"])
+    for text in ("coarse", "coarse=", "coarse=0,,1", "coarse=0,1,0", "1coarse=0", "coarse=a,b"):
+        with pytest.raises(BenchError):
+            solved_point.parse_each(text)
+
+
+def test_solve_and_include_for_each_value():
+    each = ("coarse", ["0", "3"])
+    solve = solved_point.solve_deck(each)
+    assert solve.index("alterparam coarse = 0") < solve.index("wrnodev solved_0.ic") \
+        < solve.index("alterparam coarse = 3") < solve.index("wrnodev solved_1.ic")
+    assert solve.count("reset") == 2 and solve.count("op\n") == 2
+    assert solved_point.nodeset_include(each) == (".if (coarse == 0)\n.include solved_0.nodeset\n"
+                                                  ".elseif (coarse == 3)\n.include solved_1.nodeset\n.endif\n")
+    assert "alterparam" not in solved_point.solve_deck(None)
+    assert solved_point.nodeset_include(None) == ".include solved.nodeset\n"
+
+
+def run(tmp_path, deck, *options):
     header = tmp_path / "header.spice"
     header.write_text("* no corner\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "solved_point.py"), deck],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "solved_point.py"), deck, *options],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -99,3 +118,16 @@ def test_deck_runs_from_its_solved_point(tmp_path):
 def test_missing_deck_fails(tmp_path):
     result = run(tmp_path, "tests/cases/no_such_deck.sp")
     assert result.returncode != 0
+
+
+def test_deck_runs_from_a_solved_point_for_each_value(tmp_path):
+    result = run(tmp_path, "tests/cases/solved_point_steps.sp", "--each", "lower=10k,30k")
+    assert result.returncode != 0
+    result = run(tmp_path, "tests/cases/solved_point_steps.sp", "--each", "lower=10e3,30e3")
+    assert result.returncode == 0, result.stderr
+    levels = [float(line.split()[3]) for line in result.stdout.splitlines() if line.startswith("mid at")]
+    # 10k over 10k, then 30k over 10k
+    assert levels == [pytest.approx(0.6, abs=1e-6), pytest.approx(0.9, abs=1e-6)]
+    assert (tmp_path / "solved_0.nodeset").read_text() == ".nodeset v(top)=1.2\n.nodeset v(mid)=0.6\n"
+    assert (tmp_path / "solved_1.nodeset").read_text() == ".nodeset v(top)=1.2\n.nodeset v(mid)=0.9\n"
+    assert "deck: Newton's method alone" in result.stdout

@@ -37,7 +37,7 @@ The floating rsil bodies stay as Magic leaves them, each a net with a 1e15 ohm r
 
 Under the planted layout fault (the t8 tap lines swapped) `signoff extract` stops with the LVS mismatch, and a fault whose build fails counts as not caught. The fault's build is therefore `make layout` followed by removing the merged netlist that the copy took from the clean tree. LVS reads the GDS and catches the fault as before.
 
-The circuit fault on the op-amp (`tests/faults/opamp_nulling_resistor_left_out.patch`, which must fail phase_margin_fine) is not caught while `signoff/cahpga.toml` names the merged netlist. The patch changes `spice/opamp.spice`, which the drawn stage shares with the fine stage, and signoff then refuses the merged netlist of the unchanged layout as "not an extraction of this cell". In a copy of the project with that fault alone, signoff's fault run ended in an error, with 3 of 3 stability runs giving no value, where Magic's netlist, which a simulation does not hold to the schematic, would still be simulated. A schematic slip in the shared op-amp needs either a layout that follows it or a fault aimed at a part that the drawn stage does not share.
+The circuit fault on the op-amp (`tests/faults/opamp_nulling_resistor_left_out.patch`) changes `spice/opamp.spice`, which the drawn stage shares with the fine stage. Signoff then refuses the merged netlist of the unchanged layout as "not an extraction of this cell", and in a copy of the project with that fault alone the whole-chain fault run ended in an error, with 3 of 3 stability runs giving no value. Magic's netlist, which a simulation does not hold to the schematic, had still been simulated. Such a slip in the shared op-amp is caught by LVS of the drawn stage, so that fault is now an entry of `signoff/coarse_stage.toml` that fails `lvs`. The stability rows get a fault of their own in a part that the drawn stage does not share: the fine stage without its two feedback capacitors (`tests/faults/fine_feedback_capacitors_left_out.patch`), which takes the fine margin to 21.1, 21.2 and 18.0 deg at tt, slow_cold and fast_hot (`signoff sim signoff/cahpga.toml stability` on a copy with the patch applied).
 
 `signoff run signoff/coarse_stage.toml -j 2` on the merged netlist ends in SIGNOFF PASS in 6 min 13 s of wall time: DRC and LVS clean, the layout fault caught by LVS, and the gain bench's rows met at the three corners.
 

@@ -85,11 +85,11 @@ The stability and calibration figures come from `signoff sim signoff/cahpga.toml
 | cal.idd_ma | 1.27 | 1.27 |
 | calibration run, wall time | 395 s | 720 s |
 
-The calibration run takes 1.8 times as long on the extracted stage. The extraction has one device for every finger (253 MOS against 88 instances in the schematic) and 2 545 coupling capacitors.
+The calibration run took 1.8 times as long on Magic's extraction of the stage, which has one device for every finger and every resistor segment. The benches now simulate the project's merged extraction, which folds them back into the schematic's devices (extraction notes).
 
 ## Extraction notes
 
-Magic extracts the body of each rsil bar as a floating net (a node with only a 1e15 ohm resistor to ground) and couples it to the wires and bars around it. There are 433 such nodes in this cell, with 3.5 pF of the 4.7 pF of coupling. In AC they act as capacitive paths between string nodes that the real, resistive body does not have. With those capacitors taken out of the extracted netlist, the 38 dB bandwidth at tt is 3.06 MHz instead of 4.67 MHz and the coarse phase margin at 0 dB is 76.9 deg instead of 71.5 deg. The signed-off figures are those of the full extraction.
+Magic extracts the body of each rsil bar as a floating net (a node with only a 1e15 ohm resistor to ground) and couples it to the wires and bars around it. An earlier version of this note held those capacitors responsible for the rise of the 38 dB bandwidth over the schematic. On today's layout that does not hold: with every capacitor on the 226 bodies deleted the bandwidth at tt is still 4.59 MHz and the 24 dB tap still peaks by 6.10 dB (extraction notes). The bodies hide the coupling between neighbouring bars instead (design review DR-21).
 
 ## Design failures met
 
