@@ -102,7 +102,8 @@ The table lists every row of the specification and of the project's own sign-off
 worst figure over the corners (tt at 1.2 V and 27 C, slow_cold at ss, 1.14 V and -40 C, fast_hot at ff,
 1.26 V and 85 C, rsil and MIM at their worst and best cases) and over the fixed-seed mismatch samples. The
 source column gives the netlist that the sign-off run reports for each row. Only the coarse stage is
-drawn, and every bench that holds it simulates its extraction (capacitance only), while the bias, the
+drawn, and every bench that holds it simulates the project's merged extraction of it (capacitance only,
+fingers and bar pieces folded back into the schematic's devices), while the bias, the
 fine stage, the offset DAC and the comparator are simulated from their schematics. The run labels such a
 mixed netlist "schematic", so "schematic" in the table means the chain with the extracted coarse stage
 wherever the bench contains the coarse stage. "model" marks figures of the real-number model with the
@@ -112,7 +113,7 @@ title by ``scripts/datasheet_table.py``.
 
 .. datasheet-table-start
 
-.. list-table:: Worst figures of the sign-off run of bash .ci/run on a clean clone of commit efd807e
+.. list-table:: Worst figures of bash .ci/run on a clean clone of commit 557a237
    :header-rows: 1
    :widths: 34 12 10 8 12 10 14
 
@@ -125,58 +126,58 @@ title by ``scripts/datasheet_table.py``.
      - Status
    * - gain_accuracy: Worst error of the 20 gain settings at 100 kHz against 0 to 38 dB in 2 dB steps, 100 ohm source per side included
      - at most 0.5
-     - 0.09851
+     - 0.098509
      - dB
      - slow_cold
      - schematic
      - met on the schematic
    * - bandwidth_38db: -3 dB bandwidth of the chain at 38 dB, with the coarse stage extracted
      - at least 1
-     - 4.6683
+     - 4.6711
      - MHz
      - tt
      - schematic
      - met on the schematic
    * - calibration_tt_residual: Differential output offset at 38 dB after fast-mode calibration of a 20 mV input offset, typical corner
      - at most 15
-     - 3.3701
+     - 3.3727
      - mV
      - tt vos=0.02
      - schematic
      - met on the schematic
    * - calibration_tt_time: Time from calibration enable until the output stays within 15 mV, typical corner
      - at most 20
-     - 12.475
+     - 12.473
      - us
      - tt vos=-0.02
      - schematic
      - met on the schematic
    * - calibration_residual: Differential output offset at 38 dB after fast-mode calibration of a 20 mV input offset
      - at most 15
-     - 4.6047
+     - 4.6078
      - mV
      - slow_cold vos=0.02
      - schematic
      - met on the schematic
    * - calibration_time: Time from calibration enable until the output stays within 15 mV
      - at most 20
-     - 12.52
+     - 12.519
      - us
      - fast_hot vos=0.02
      - schematic
      - met on the schematic
    * - calibration_residual_mismatch: Output offset after calibration, every fixed-seed mismatch sample
      - at most 15
-     - 7.4662
+     - 4.3354
      - mV
-     - tt vos=-0.02 sample 3
+     - tt vos=0.02 sample 4
      - schematic
      - met on the schematic
    * - calibration_time_mismatch: Calibration time, every fixed-seed mismatch sample
      - at most 20
-     - 14.476
+     - 12.52
      - us
-     - tt vos=-0.02 sample 3
+     - tt vos=-0.02 sample 4
      - schematic
      - met on the schematic
    * - supply_current: Mean analog supply current while calibrating
@@ -188,21 +189,21 @@ title by ``scripts/datasheet_table.py``.
      - met on the schematic
    * - dac_dnl_carry: Least DNL over every segment carry of the offset DAC (above -1 LSB)
      - at least -1
-     - -0.0203
+     - -0.02
      - LSB
      - slow_cold
      - schematic
      - met on the schematic
    * - dac_dnl_carry_mismatch: Least DNL over every segment carry, every fixed-seed mismatch sample
      - at least -1
-     - -0.2062
+     - -0.2088
      - LSB
      - tt sample 18
      - schematic
      - met on the schematic
    * - dac_full_scale: Smaller of the two offset DAC full scales, referred to the input
      - at least 22
-     - 33.688
+     - 33.687
      - mV
      - slow_cold
      - schematic
@@ -216,16 +217,16 @@ title by ``scripts/datasheet_table.py``.
      - met on the schematic
    * - psrr_1mhz: Input-referred rejection of analog supply ripple at 1 MHz and 38 dB, extracted, worst mismatch sample
      - at least 45
-     - 58.472
+     - 57.863
      - dB
-     - tt sample 20
+     - tt sample 2
      - schematic
      - met on the schematic
    * - psrr_1mhz_stretch: Input-referred supply rejection at 1 MHz and 38 dB, extracted, worst mismatch sample
      - at least 55
-     - 58.472
+     - 57.863
      - dB
-     - tt sample 20
+     - tt sample 2
      - schematic
      - met on the schematic (stretch)
    * - noise_38db: Input-referred rms noise from 10 kHz to 1 MHz at 38 dB, a .noise estimate with the DAC held
@@ -237,28 +238,28 @@ title by ``scripts/datasheet_table.py``.
      - met on the schematic
    * - phase_margin_coarse: Differential loop phase margin of the coarse stage at 0 dB, loaded by the fine stage
      - at least 60
-     - 63.53
+     - 63.606
      - deg
      - fast_hot
      - schematic
      - met on the schematic
    * - phase_margin_fine: Differential loop phase margin of the fine stage at 0 dB, loaded by the comparator and the output load
      - at least 60
-     - 66.504
+     - 66.571
      - deg
      - fast_hot
      - schematic
      - met on the schematic
    * - phase_margin_cmfb_coarse: Common-mode feedback loop phase margin of the coarse stage op-amp
      - at least 45
-     - 54.424
+     - 54.445
      - deg
      - fast_hot
      - schematic
      - met on the schematic
    * - phase_margin_cmfb_fine: Common-mode feedback loop phase margin of the fine stage op-amp
      - at least 45
-     - 51.087
+     - 51.099
      - deg
      - fast_hot
      - schematic
@@ -272,7 +273,7 @@ title by ``scripts/datasheet_table.py``.
      - met on the schematic
    * - tracking_residual: Normal-mode residual 20 us after a 1 mV input offset step with a 200 kHz tone of 300 mV differential output (model)
      - at most 15
-     - 82.606
+     - 82.608
      - mV
      - fast_hot
      - model
@@ -319,6 +320,27 @@ title by ``scripts/datasheet_table.py``.
      - tt
      - routed netlist
      - met
+   * - calibration_hot_high_rsil_residual: Residual at 38 dB, slow_cold at 85 C, input offset 2 LSB short of the first 256-LSB step, noiseless transient
+     - at most 15
+     - 7.3448
+     - mV
+     - slow_cold temp=85 vos=0.02423
+     - schematic
+     - met on the schematic
+   * - calibration_hot_high_rsil_time: Calibration time, slow_cold at 85 C, input offset 2 LSB short of the first 256-LSB step
+     - at most 20
+     - 12.51
+     - us
+     - slow_cold temp=85 vos=-0.02438
+     - schematic
+     - met on the schematic
+   * - calibration_hot_high_rsil_short_residual: Residual at 38 dB, slow_cold at 85 C, input offset 1 LSB beyond the first 256-LSB step, noiseless transient
+     - at most 15
+     - 3.2393
+     - mV
+     - slow_cold temp=85 vos=-0.02466
+     - schematic
+     - met on the schematic
    * - opamp_load_mismatch_shift: Worst first-stage output shift of the coarse op-amp with 10 mV of delvto on one load
      - at most 50
      - 2.1146
@@ -380,27 +402,6 @@ title by ``scripts/datasheet_table.py``.
      - 0.037796
      - mV
      - slow_cold
-     - schematic
-     - met on the schematic
-   * - calibration_hot_high_rsil_residual: Residual at 38 dB, slow_cold at 85 C, input offset 2 LSB short of the first 256-LSB step, noiseless transient
-     - at most 15
-     - 7.3481
-     - mV
-     - slow_cold temp=85 vos=0.02423
-     - schematic
-     - met on the schematic
-   * - calibration_hot_high_rsil_time: Calibration time, slow_cold at 85 C, input offset 2 LSB short of the first 256-LSB step
-     - at most 20
-     - 12.508
-     - us
-     - slow_cold temp=85 vos=-0.02438
-     - schematic
-     - met on the schematic
-   * - calibration_hot_high_rsil_short_residual: Residual at 38 dB, slow_cold at 85 C, input offset 1 LSB beyond the first 256-LSB step, noiseless transient
-     - at most 15
-     - 3.2426
-     - mV
-     - slow_cold temp=85 vos=-0.02466
      - schematic
      - met on the schematic
 

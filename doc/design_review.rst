@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn (DR-1 to DR-10), again before the coarse stage was
 drawn (DR-11 to DR-14), and a third time from the plan and the specification alone (DR-15 to DR-18), each
 time by readers who had no part in it and worked concrete cases through it. DR-19 came out of the
-real-number model's runs, not out of a review, and is kept here because it changed the controller. Each finding keeps its number.
+real-number model's runs, not out of a review, and is kept here because it changed the controller. A fourth
+round read the landed design (DR-20 to DR-34), and its findings enter the table as they are worked. Each finding keeps its number.
 The last column says which run covers it and whether that run passes now, with the coarse stage extracted
 unless the entry says schematic.
 
@@ -112,3 +113,9 @@ unless the entry says schematic.
      - serious
      - The normal-mode step doubles only after two windows on one side at the same step, and restarts at CONS on a reversal or a hold, so the swing shrinks at every crossing. Fast mode is unchanged.
      - Controller testbench around the model: starts from -64 to +64 LSB with no tone at CONS 1, 2 and 4 end in a back-and-forth of CONS, and the 21 LSB drift case settles within 7 windows. Fixed. Passes: 551 checks, no failure; the model's tracking and calibration figures are unchanged.
+   * - DR-29
+     - CI takes too long: the clean-clone run of commit bee5574 took 81 min on 8 cores with about 540 min of run times, which on the 2-core size set for these machines would be over four hours. A calibration run spent about 80 % of its time evaluating devices, and the extraction held every finger and resistor segment as a device of its own.
+     - moderate
+     - The project's own extraction merges fingers and bar pieces (309 MOS, 226 rsil and 2,538 capacitors down to 85, 77 and 1,955, capacitance kept); the cal deck runs at reltol 1e-3 with a 100 ns step limit and stops its clock after the gap; the model bench simulates only what each run reads; the dac bench reads the 22 distinct carries and both ends (46 codes for 256); the psrr bench trims from the null in 8 solves for 18; the stability and gain benches start from a solved operating point; the faults run on short benches; the crossing calibrations start first among the project's rows.
+     - Clean-clone CI of commit 557a237: 1621 s, 178 min of run times (cal 63, model 32, psrr 20, comparator 17, dac 15, faults 11, the rest 20), both configurations SIGNOFF PASS. One tt +20 mV calibration on a quiet machine took 588 s of analysis on Magic's netlist with the former deck and 174 s on the merged one with the new deck, same code (253), residual 3.3701 against 3.3727 mV. Fixed; the run times per bench are in the bench run-time notes.
+

@@ -20,29 +20,29 @@ cahpga is a self-calibrating baseband programmable gain amplifier, a hard macro 
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone (commit efd807e, 4323 s on the 8-core machine), with the kit's models. The coarse stage is drawn and every bench of that run that holds it simulates its extraction (capacitance only); every other block is the schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rsil and MIM worst case) and fast_hot (ff, 1.26 V, 85 C, best case). The crossings of the ranges were run by hand, and the notes in doc/notes give them. The datasheet (doc/datasheet.rst) lists every row of that run.
+The figures below come from one run of `bash .ci/run` on a clean clone (commit 557a237, 1621 s on the 8-core machine, 178 min as the sum of the run times of its simulations, flow and testbenches), with the kit's models. The coarse stage is drawn, and every bench of that run that holds it simulates the project's merged extraction of it (`make extraction`, capacitance only, doc/notes/extraction.md); every other block is the schematic. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rsil and MIM worst case) and fast_hot (ff, 1.26 V, 85 C, best case). The crossings of the ranges were run by hand, and the notes in doc/notes give them. The datasheet (doc/datasheet.rst) lists every row of that run.
 
 | Row (specification limit) | Worst | Where | Range |
 |---|---|---|---|
 | Gain error, 20 settings at 100 kHz (0.5 dB max) | 0.099 dB | slow_cold | 0.094 to 0.099 dB |
-| -3 dB bandwidth at 38 dB, extracted coarse stage (1 MHz min) | 4.67 MHz | tt | 4.67 to 4.71 MHz, 2.95 to 3.03 MHz on the schematic (pending list) |
-| Calibration residual, +-20 mV at 38 dB (15 mV max) | 4.60 mV | slow_cold +20 mV | 0.95 to 4.60 mV |
+| -3 dB bandwidth at 38 dB, extracted coarse stage (1 MHz min) | 4.67 MHz | tt | 4.67 to 4.71 MHz, 2.95 to 3.03 MHz on the schematic (the coupling between the string bars, design review DR-20) |
+| Calibration residual, +-20 mV at 38 dB (15 mV max) | 4.61 mV | slow_cold +20 mV | 0.95 to 4.61 mV |
 | Calibration time from enable (20 us max) | 12.52 us | fast_hot +20 mV | 10.53 to 12.52 us |
-| Calibration, ten mismatch samples at tt | 7.47 mV, 14.48 us | sample 3, -20 mV | 0.44 to 7.47 mV |
-| Calibration at slow_cold 85 C, offsets next to the first step | 7.35 mV, 12.51 us | +24.23 mV | 0.24 to 7.35 mV |
+| Calibration, five mismatch samples at tt, both signs | 4.34 mV, 12.52 us | sample 4 | 0.25 to 4.34 mV |
+| Calibration at slow_cold 85 C, offsets next to the first step | 7.34 mV, 12.51 us | +24.23 mV | 0.24 to 7.34 mV |
 | Supply current while calibrating (3.3 mA max) | 1.45 mA | tt | |
-| DAC DNL at every carry (-1 LSB min) | -0.020 LSB | slow_cold | -0.206 LSB worst of 20 samples |
+| DAC DNL at every carry (-1 LSB min) | -0.020 LSB | slow_cold | -0.209 LSB worst of 20 samples |
 | DAC full scale at the input (22 mV min) | 33.7 mV | slow_cold | 37.2 mV worst of 20 samples |
-| Supply rejection at 1 MHz, 38 dB, 20 samples (45 dB min, 55 dB stretch) | 58.5 dB | sample 20 | 58.5 to 62.6 dB |
+| Supply rejection at 1 MHz, 38 dB, 20 samples (45 dB min, 55 dB stretch) | 57.9 dB | sample 2 | 57.9 to 62.2 dB |
 | Input noise 10 kHz to 1 MHz at 38 dB (35 uV max, .noise estimate) | 24.8 uV | fast_hot | 21.5 to 24.8 uV |
-| Phase margin, coarse and fine stage at 0 dB (60 deg min) | 63.5, 66.5 deg | fast_hot | |
+| Phase margin, coarse and fine stage at 0 dB (60 deg min) | 63.6, 66.6 deg | fast_hot | |
 | CMFB phase margin, coarse and fine (45 deg min) | 54.4, 51.1 deg | fast_hot | |
 | Model against transistors, final code after calibration (2 LSB max) | 0 LSB | every corner, both signs | |
 | Normal-mode tracking on the model, 1 mV step under a 300 mV tone (15 mV and 20 us, stretch) | 82.6 mV, not back | fast_hot | 74.1 to 82.6 mV; missed at the normal thresholds |
 | Controller testbench around the model and reset test (0 failures) | 0 | | 551 checks |
 | Controller through OpenROAD: setup, hold slack (0 ns min), violations (0) | 3.84 ns, 0.134 ns, 0 | slow and fast Liberty, 5 % derate | |
 
-Rows of the project's own configuration in the same run: start-up common mode 47.7 mV at worst (100 mV), DAC gate line settled 7.43 us after the ramp at worst (8.5 us), comparator offset 1.20 mV in the worst of 20 samples (2 mV), op-amp devices all saturated with 10 mV of load delvto, the model's DAC full scale 33.7 mV at worst (22 mV). The coarse stage alone (signoff/coarse_stage.toml) signs off with DRC, LVS and its gain rows met, 81,993 um2. In that run the planted DAC reference fault failed dac_full_scale, while its second entry, on the model's full scale, could not be judged at fast_hot because the model bench misread a line that ngspice had broken with a note; the bench now keeps ngspice's stderr apart.
+Rows of the project's own configuration in the same run: start-up common mode 47.7 mV at worst (100 mV), DAC gate line settled 7.43 us after the ramp at worst (8.5 us), comparator offset 1.20 mV in the worst of 20 samples (2 mV), op-amp devices all saturated with 10 mV of load delvto, the model's DAC full scale 33.7 mV at worst (22 mV). The coarse stage alone (signoff/coarse_stage.toml) signs off with DRC, LVS and its gain rows met, 81,993 um2. Every planted fault was caught: the DAC reference sink at a quarter width by dac_full_scale and model_dac_full_scale, the fine stage without its feedback capacitors by phase_margin_fine, the late long windows by the controller testbench, and the swapped tap lines and the op-amp without nulling resistors by LVS of the drawn stage. The mismatch samples of the calibration and supply-rejection rows are other draws than in earlier runs, because the merged extraction draws each merged device once where Magic's netlist drew each finger.
 
 ## Calibration timing
 
@@ -67,6 +67,8 @@ Run the tests (measurement scripts, controller testbench and the whole sign-off,
     make check
 
 `make model` builds the real-number model (doc/notes/model.md), and `make model-dac PARAMS=FILE` and `make model-sweep PARAMS=FILE` record the DAC's 1024 codes and the calibration over -30 to +30 mV on a parameter file that the model bench writes. `make plots` and `make plot-cal` redraw the datasheet's plots. `bash flow/run.sh` takes the controller through the kit's OpenROAD flow.
+
+`make extraction` writes Magic's extraction of the drawn coarse stage and the merged netlist that every bench holding that stage simulates (doc/notes/extraction.md); the bench targets run it first.
 
 `make gain`, `make dac`, `make psrr`, `make noise`, `make stability`, `make opamp_op` and `make startup` run one bench at the corner in `CORNER` (tt by default), and `make cal-gain7` runs the calibration with GAIN at 14 dB and reads the output at 38 dB afterwards.
 

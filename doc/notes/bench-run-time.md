@@ -105,3 +105,26 @@ The AC on AVDD keeps its operating point (`.options keepopinfo`), whose output c
 | range | 58.472 to 62.610 dB | 58.471 to 62.607 dB |
 
 In 59 of the 60 trims the code was the same and the rejection 0.000 to 0.003 dB lower. In sample 12 at +20 mV the former bench ended on code 247 (output +3.19 mV, 58.678 dB) after a trim op in the fallback, and the new one on 246 (-2.81 mV, 59.125 dB), the code next to the null. The run above was made with a tolerance of 2 LSB on the final check. All 60 of its trims ended within 0.49 LSB of the null on a 6.1 mV slope, so the 0.55 LSB tolerance of the committed deck moves none of them.
+
+## The whole sign-off run
+
+Every run of a clean-clone CI, summed per bench. The times are the wall time of each run on the 8-core machine with every core busy, read from the start and end of its log in build/signoff. Before is the run of commit bee5574 (4870 s of wall time), after the run of commit 557a237 (1621 s), in which both configurations signed off with SIGNOFF PASS. After that run the figures of the stability bench come from the true operating point, those of the cal bench from the deck at reltol 1e-3, and every bench that holds the coarse stage simulates the merged extraction.
+
+| Bench | Runs | Before (min) | After (min) | Longest run after (min) | What changed |
+|---|---|---|---|---|---|
+| cal | 20 | 182 | 63.4 | 3.4 | merged extraction, reltol 1e-3, 100 ns step limit, clock stopped after the gap |
+| model | 9 | 102 | 32.2 | 4.7 | 38 dB gain only, a run simulates only what its figures read; its six calibrations are the cal deck |
+| psrr | 20 | 75 | 19.9 | 1.4 | trims from the null, 8 solves a sample for 18, 10 pS shunt |
+| comparator | 23 | 17 | 16.8 | 0.9 | none |
+| dac | 23 | 78 | 14.9 | 0.8 | 46 codes for 256, Newton from a nodeset |
+| flow | 1 | 6 | 5.5 | 5.5 | none |
+| gain, coarse stage configuration | 3 | about 10 | 4.4 | 1.6 | from a solved point of each coarse tap |
+| gain | 3 | 8 | 3.5 | 1.4 | same |
+| stability | 3 | 16 | 2.2 | 1.0 | from a solved point |
+| startup, opamp_op, noise, logic | 10 | 7 | 4.2 | 0.6 | none |
+| faults: model, stability, dac, logic | 10 | 46 | 11.2 | 1.8 | shorter benches under them; the op-amp fault moved to LVS, a fine-stage fault on the stability rows |
+| all | | about 540 | 178 | | |
+
+The coarse stage configuration took about 2 min of the wall time and the whole-chain spec group 21 min, and the faults 3.5 min at the end. The four crossing calibrations now start among the first of the project's rows, at 18 min, and end with the comparator's samples, where they had run alone for the last 4 min of the spec group.
+
+The calibration runs are still a third of the total, and 26 of them are needed: 20 in the cal bench and six in the model bench, which compares its own code with a transistor calibration at each corner and sign. The next lever there is trtol 7 in the cal deck, which took a tt run to 40 % of the former deck's iterations with the same code but stopped 8 of 11 older runs with a too small time step, so it has not been taken (calibration run-time notes).
