@@ -118,7 +118,7 @@ Every run of a clean-clone CI, summed per bench. The times are the wall time of 
 | comparator | 23 | 17 | 16.8 | 0.9 | none |
 | dac | 23 | 78 | 14.9 | 0.8 | 46 codes for 256, Newton from a nodeset |
 | flow | 1 | 6 | 5.5 | 5.5 | none |
-| gain, coarse stage configuration | 3 | about 10 | 4.4 | 1.6 | from a solved point of each coarse tap |
+| gain, coarse stage configuration | 3 | under 12 (the configuration took 4 min) | 4.4 | 1.6 | from a solved point of each coarse tap |
 | gain | 3 | 8 | 3.5 | 1.4 | same |
 | stability | 3 | 16 | 2.2 | 1.0 | from a solved point |
 | startup, opamp_op, noise, logic | 10 | 7 | 4.2 | 0.6 | none |

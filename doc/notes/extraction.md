@@ -19,7 +19,7 @@ The schematic has 88 MOS. The merge gives 85, because the four dummy fingers of 
 
 Fingers are merged when they have the same model, length, finger width, gate and bulk, and their drain and source are on the same two nets in either order. The merged instance is the finger itself with `m` set to the count, and its junction areas and perimeters are the per-finger mean of the summed values. Source and drain alternate along a row, so Magic writes about half the fingers the other way round, and each finger's areas are added to the side where its net is. The drain of the merged device is the net that most fingers have as drain. Fingers of another length or width, or on other nets, stay apart.
 
-We use `m` rather than the schematic's `ng`. The kit's model cards divide the outer fringe capacitance by the finger count (`cfrw = 2e-16/ng` for the NMOS, `1e-16/ng` for the PMOS), so one device with 24 fingers is not the same as 24 single fingers. For the second-stage sink at its tt bias (w = 4 um, l = 1 um, vgs = 0.35 V, vds = 0.58 V) the gate capacitance is 680 fF as 24 fingers or as `m=24`, and 644 fF as `ng=24`, with the drain current equal to ten digits. `m` repeats the finger's own model, which is what Magic's netlist simulates. A first merge with `ng` moved the 24 dB peak by 0.15 dB and the gain curves by up to 0.28 dB (table below). The kit's mismatch wrapper scales the threshold sigma by `1/sqrt(m*w*l)`, so a merged device has the spread of its fingers together, but a mismatch sample draws it once instead of once per finger, and sample figures change to other draws of the same spread.
+We use `m` rather than the schematic's `ng`. The kit's model cards divide the outer fringe capacitance by the finger count (`cfrw = 2e-16/ng` for the NMOS, `1e-16/ng` for the PMOS), so one device with 24 fingers is not the same as 24 single fingers. For the second-stage sink at its tt bias (w = 4 um, l = 1 um, vgs = 0.35 V, vds = 0.58 V) the gate capacitance is 680 fF as 24 fingers or as `m=24`, and 644 fF as `ng=24`, with the drain current equal to ten digits. `m` repeats the finger's own model, which is what Magic's netlist simulates. A first merge with `ng` moved the 24 dB peak by 0.15 dB and the gain curves by up to 0.28 dB (table below). The kit's mismatch wrapper scales the threshold sigma by `1/sqrt(m*w*l)`, so a merged device has the spread of its fingers together, but a mismatch sample draws it once instead of once per finger, and sample figures change to other draws of the same spread. In the clean-clone CI run of commit 557a237 the worst calibration sample became sample 4 at +20 mV (4.34 mV, 12.52 us), where the run of bee5574 on Magic's netlist had sample 3 at -20 mV (7.47 mV, 14.48 us). The same samples run again on Magic's netlist with today's cal deck (`signoff sim signoff/cahpga.toml cal --corner tt --samples 3 --at vos=-0.02 -D merged_extraction=`) gave 7.4662 mV and 14.4806 us for sample 3, against 0.7089 mV on the merged netlist, so the change is the draw and not the deck. The worst supply-rejection sample moved in the same way, from 58.47 dB (sample 20) to 57.86 dB (sample 2).
 
 ## Series pieces of a bar
 
