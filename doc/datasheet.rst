@@ -54,7 +54,10 @@ Pins
      - supply of the controller, the comparator's digital side and the switch drivers, same range
    * - VINP, VINN
      - analog in
-     - mixer output; the 100 ohm per side of the mixer is part of the gain
+     - mixer output; the 100 ohm per side of the mixer is part of the gain. The input common mode must be
+       AVDD/2, the condition of every figure in this datasheet. The first stage is inverting, so at 38 dB
+       its op-amp's input common mode follows the source's almost fully, and a common mode well above
+       AVDD/2 takes the 38 dB gain outside its 0.5 dB limit.
    * - VOUTP, VOUTN
      - analog out
      - differential output at AVDD/2 common mode, rated into 1 pF per side
@@ -500,10 +503,9 @@ Performance plots
 
 .. figure:: plots/gain_curves_extracted.png
 
-   The same with the coarse stage extracted. The extraction leaves the body nets of the rsil strings
-   floating, and these curves show up to 6.5 dB of peaking at 24 to 30 dB that the schematic does not
-   have. We take the schematic, where the bodies are tied to AVSS, as the better estimate until the
-   extraction connects them (pending list).
+   The same with the coarse stage extracted. The settings from 24 to 30 dB peak by up to 6.5 dB near
+   6 MHz, from coupling between the P and N feedback strings; these curves, not the schematic's,
+   describe the drawn stage.
 
 .. figure:: plots/calibration_corners.png
 
@@ -532,6 +534,6 @@ The ones a user should know are these:
 - At the crossings of process, supply and temperature outside the three corners, two to five op-amp
   devices leave saturation; the gain error there is still 0.10 to 0.24 dB.
 - Normal mode at the specification's thresholds does not follow a 1 mV input step under a 300 mV tone.
-- The extraction of the coarse stage leaves the rsil body nets floating, so the extracted stage shows more
-  bandwidth than the schematic and a peaking that the schematic does not have; the schematic figures
-  stand beside them.
+- The drawn coarse stage peaks by up to 6.5 dB at 24 to 30 dB, from coupling between its P and N feedback
+  strings. The phase-margin rows are taken at 0 dB, and at its 24 dB tap the extracted coarse loop has
+  far less margin.

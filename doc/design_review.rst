@@ -37,7 +37,7 @@ unless the entry says schematic.
      - The feedback-path capacitor left in at 32 dB and the tap switch resistance cut the 38 dB bandwidth to 0.99 MHz on paper at slow_cold.
      - margin
      - Feedback capacitor switched in with the 0, 8 and 16 dB taps only, op-amp GBW floor of 80 MHz at slow_cold.
-     - Gain bench (1.2 MHz or more at slow_cold) and stability bench (60 deg or more at 0 dB). Passes: 4.67 to 4.71 MHz extracted and 2.95 to 3.03 MHz on the schematic (the extraction leaves the rsil bodies floating, pending list); stage margins 63.7 deg or more at the corners and 60.9 deg at fast_hot -40 C.
+     - Gain bench (1.2 MHz or more at slow_cold) and stability bench (60 deg or more at 0 dB). Passes: 4.67 to 4.71 MHz extracted and 2.95 to 3.03 MHz on the schematic (the rise on the extraction comes from coupling between the string bars); stage margins 63.7 deg or more at the corners and 60.9 deg at fast_hot -40 C.
    * - DR-5
      - A normal-mode window of 64 clocks reads the phase of a 200 kHz tone, so the code wanders.
      - stretch row
