@@ -536,4 +536,4 @@ The ones a user should know are these:
 - Normal mode at the specification's thresholds does not follow a 1 mV input step under a 300 mV tone.
 - The drawn coarse stage peaks by up to 6.5 dB at 24 to 30 dB, from coupling between its P and N feedback
   strings. The phase-margin rows are taken at 0 dB, and at its 24 dB tap the extracted coarse loop has
-  far less margin.
+  far less margin. No row of the specification gates either, so neither stands in the pending list.
